@@ -1,0 +1,25 @@
+* stadua_tx: core with off-chip coils and pad loads
+
+.subckt stadua_tx vdd1 vdd2 vss carrier data en out
+
+XCORE vdd1 vss carrier data en drain trap out h2 h3 stadua_core
+
+* off-chip coils
+XLCH drain vdd2 coil l=215n
+XL3 trap out coil l=40n
+XL1 out vss coil l=13n
+XL2 h2 vss coil l=8n
+XLH3 h3 vss coil l=4n
+
+* pad loads
+XPVDD1 vdd1 vss cparasitic c=50f
+XPCAR carrier vss cparasitic c=50f
+XPDATA data vss cparasitic c=50f
+XPEN en vss cparasitic c=50f
+XPDRAIN drain vss cparasitic c=50f
+XPTRAP trap vss cparasitic c=50f
+XPOUT out vss cparasitic c=50f
+XPH2 h2 vss cparasitic c=50f
+XPH3 h3 vss cparasitic c=50f
+
+.ends stadua_tx

@@ -1,0 +1,2 @@
+foreach k [lsort [array names env SIGNOFF*]] { puts "# $k=$env($k)" }
+puts "# pwd=[pwd]"
