@@ -1,0 +1,207 @@
+# Tests of the Tcl measurements on waveforms with known answers
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas cw.tcl]
+source [file join $root meas tx.tcl]
+
+# Decks in tests/cases are run by ngspice in a scratch folder, with optional text replacements
+if {[info exists env(TMPDIR)]} {
+    set scratch [file join $env(TMPDIR) stadua_meas_[pid]]
+} else {
+    set scratch [file join /tmp stadua_meas_[pid]]
+}
+file delete -force $scratch
+file mkdir $scratch
+set deck_runs [dict create]
+
+proc run_deck {name {replacements {}}} {
+    global root scratch deck_runs
+    set key [list $name $replacements]
+    if {[dict exists $deck_runs $key]} {
+        return [dict get $deck_runs $key]
+    }
+    set folder [file join $scratch run[dict size $deck_runs]]
+    file mkdir $folder
+    set channel [open [file join $root tests cases $name.sp] r]
+    set text [string map $replacements [read $channel]]
+    close $channel
+    set channel [open [file join $folder $name.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    cd $here
+    set raw [file join $folder $name.raw]
+    if {$status || ![file exists $raw]} {
+        error "ngspice failed on $name (see [file join $folder $name.log])"
+    }
+    dict set deck_runs $key $raw
+    return $raw
+}
+
+# Copy of a raw file with its text changed by a script
+proc edited_copy {raw suffix script} {
+    set channel [open $raw r]
+    set text [read $channel]
+    close $channel
+    set text [apply [list text $script] $text]
+    set copy [file rootname $raw]_$suffix.raw
+    set channel [open $copy w]
+    puts -nonewline $channel $text
+    close $channel
+    return $copy
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+customMatch near {apply {{expected actual} {
+    foreach {name value tolerance} $expected {
+        if {![dict exists $actual $name] || abs([dict get $actual $name] - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# known harmonics
+test harmonics-1 {fundamental, 2nd and 3rd of a known sum of sines} -body {
+    set run [rawfile::read [run_deck harmonics]]
+    set time [rawfile::time $run]
+    efficiency::load_spectrum $run out 315e6 [waveform::last_periods $time 315e6 64]
+} -match near -result {dbm -10.0 0.05 h2_dbc -20.0 0.05 h3_dbc -30.0 0.05}
+
+test harmonics-2 {a window of 63.5 periods is refused} -body {
+    set run [rawfile::read [run_deck harmonics]]
+    set time [rawfile::time $run]
+    efficiency::load_spectrum $run out 315e6 [list 100e-9 [expr {100e-9 + 63.5 / 315e6}]]
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test harmonics-3 {doubled 2nd harmonic reads 6 dB higher} -body {
+    set run [rawfile::read [run_deck harmonics {{sin(0 0.01 630e6} {sin(0 0.02 630e6}}]]
+    set time [rawfile::time $run]
+    set spectrum [efficiency::load_spectrum $run out 315e6 [waveform::last_periods $time 315e6 64]]
+    dict create h2_dbc [dict get $spectrum h2_dbc]
+} -match near -result {h2_dbc -13.98 0.05}
+
+# cw figures on stage-like supplies
+test cw-1 {output power, efficiencies, supply power, duty and drain at turn-on} -body {
+    cw::measure [run_deck supplies] 0.8 0.25
+} -match near -result {
+    pout_dbm -20.0 0.02 de_pct 32.46 0.05 ge_pct 16.61 0.03 p_on_uw 60.20 0.05
+    p_vdd1_uw 29.40 0.03 p_vdd2_uw 30.80 0.03 duty_pct 40.0 0.05 drain_on_mv 100.0 0.5
+}
+
+test cw-2 {supplies swapped in the bench, voltages and currents both} -body {
+    cw::measure [run_deck supplies {{Vvdd1 vdd1 0 0.8} {Vvdd1 vdd1 0 0.25} {Rvdd1 vdd1 0 21.77k} {Rvdd1 vdd1 0 2.029k}
+        {Vvdd2 vdd2 0 0.25} {Vvdd2 vdd2 0 0.8} {Rvdd2 vdd2 0 2.029k} {Rvdd2 vdd2 0 21.77k}}] 0.8 0.25
+} -returnCodes error -result {supply vdd1 sits at 0.2500 V, not the corner's 0.8 V}
+
+test cw-3 {corner voltages given in the wrong order} -body {
+    cw::measure [run_deck supplies] 0.25 0.8
+} -returnCodes error -result {supply vdd1 sits at 0.8000 V, not the corner's 0.25 V}
+
+test cw-4 {current vectors swapped in the file} -body {
+    set raw [edited_copy [run_deck supplies] currents {
+        string map {i(vvdd1) i(vvdd2) i(vvdd2) i(vvdd1)} $text
+    }]
+    cw::measure $raw 0.8 0.25
+} -returnCodes error -match glob -result {drain efficiency of 108.*% is impossible*}
+
+test cw-5 {drain read at the falling gate edge would give 300 mV} -body {
+    dict get [cw::measure [run_deck supplies {{pulse(0.1 0.3 0.5n} {pulse(0.3 0.1 0.5n}}] 0.8 0.25] drain_on_mv
+} -match glob -result {3*}
+
+# tx figures, with the weaker one bit first and then last
+test tx-1 {1-0-1 with the weaker one last} -body {
+    tx::measure [run_deck pattern] 0.8 0.25
+} -match near -result {bits_ok 3 0 on_off_db 59.0 0.05 weakest_one_dbm -21.0 0.02 idd2_off_pct 0.1 0.001}
+
+test tx-2 {1-0-1 with the weaker one first} -body {
+    tx::measure [run_deck pattern {{first=31.6228e-3 third=28.1838e-3} {first=28.1838e-3 third=31.6228e-3}}] 0.8 0.25
+} -match near -result {bits_ok 3 0 on_off_db 59.0 0.05 weakest_one_dbm -21.0 0.02}
+
+test tx-3 {a one at -27 dBm is a wrong bit} -body {
+    tx::measure [run_deck pattern {{third=28.1838e-3} {third=14.1254e-3}}] 0.8 0.25
+} -match near -result {bits_ok 2 0 on_off_db 53.0 0.05}
+
+test tx-4 {data held high is no 1-0-1} -body {
+    tx::measure [run_deck pattern {{1.105u 0 2.1u 0} {1.105u 0.8 2.1u 0.8}}] 0.8 0.25
+} -returnCodes error -match glob -result {data shows 0 falling and 0 rising edges*}
+
+test tx-5 {worst picked in both orders} -body {
+    list [tx::judge {-20 -60 -23}] [tx::judge {-23 -60 -20}]
+} -result {{bits_ok 3 on_off_db 37 weakest_one_dbm -23 strongest_zero_dbm -60} {bits_ok 3 on_off_db 37 weakest_one_dbm -23 strongest_zero_dbm -60}}
+
+# damaged files
+test raw-1 {missing file} -body {
+    rawfile::read [file join $scratch nothing.raw]
+} -returnCodes error -match glob -result {*missing}
+
+test raw-2 {empty file} -body {
+    rawfile::read [edited_copy [run_deck harmonics] empty {return ""}]
+} -returnCodes error -match glob -result {*empty}
+
+test raw-3 {truncated in the middle of the values} -body {
+    rawfile::read [edited_copy [run_deck harmonics] half {string range $text 0 [expr {[string length $text] / 2}]}]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-4 {truncated on a whole point} -body {
+    rawfile::read [edited_copy [run_deck harmonics] points {
+        regexp -indices {\n *1000\t} $text cut
+        string range $text 0 [lindex $cut 0]
+    }]
+} -returnCodes error -match glob -result {*truncated: 1000 of *}
+
+test raw-5 {truncated inside the header} -body {
+    rawfile::read [edited_copy [run_deck harmonics] header {string range $text 0 [string first Variables: $text]}]
+} -returnCodes error -match glob -result {*no 'Values:' section}
+
+test raw-6 {a garbled number} -body {
+    rawfile::read [edited_copy [run_deck harmonics] garbled {regsub {(\n *2000\t\S+)e} $text {\1q} }]
+} -returnCodes error -match glob -result {*garbled value*point 2000*}
+
+test raw-7 {a value of nan} -body {
+    rawfile::read [edited_copy [run_deck harmonics] nan {regsub {(\n *3000\t\S+\n\t)\S+} $text {\1nan} }]
+} -returnCodes error -match glob -result {*garbled value 'nan' at point 3000*}
+
+test raw-8 {points out of order} -body {
+    rawfile::read [edited_copy [run_deck harmonics] order {regsub {\n( *)500\t} $text "\n\\1501\t"}]
+} -returnCodes error -match glob -result {*point 500 is labelled '501'}
+
+test raw-9 {binary file} -body {
+    rawfile::read [edited_copy [run_deck harmonics] binary {string map {Values: Binary:} $text}]
+} -returnCodes error -match glob -result {*binary raw file*}
+
+test raw-10 {vector not saved} -body {
+    rawfile::vector [rawfile::read [run_deck harmonics]] v(drain)
+} -returnCodes error -match glob -result {*no vector 'v(drain)'*}
+
+test script-1 {the cw script fails on a truncated file and prints no figure} -body {
+    set folder [file join $scratch script]
+    file mkdir $folder
+    file copy -force [edited_copy [run_deck supplies] cut {string range $text 0 [expr {[string length $text] * 3 / 4}]}] \
+        [file join $folder cw.raw]
+    set status [catch {
+        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 SIGNOFF_VDD2=0.25 tclsh [file join $root meas cw.tcl] 2>@1
+    } output]
+    list $status [regexp {=} $output] [string match *truncated* $output]
+} -result {1 0 1}
+
+test script-2 {the cw script prints every figure on a good file} -body {
+    set folder [file join $scratch script_good]
+    file mkdir $folder
+    file copy -force [run_deck supplies] [file join $folder cw.raw]
+    exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 SIGNOFF_VDD2=0.25 tclsh [file join $root meas cw.tcl]
+} -match glob -result {pout_dbm = -20*de_pct = 32.4*ge_pct = 16.6*}
+
+test report-1 {a figure that is not a number prints nothing} -body {
+    report::print {pout_dbm -20 de_pct nan}
+} -returnCodes error -output {} -result {figure de_pct is not a number: nan}
+
+file delete -force $scratch
+cleanupTests
