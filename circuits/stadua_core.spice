@@ -7,23 +7,41 @@ XOOK vdd1 vss rx_out data en drv_in stadua_ook
 XDRV vdd1 vss drv_in gate stadua_driver
 XSW gate drain vss stadua_switch
 
-* match and harmonic capacitors
-XCDC drain trap cap_cmim w=25.8u l=25.8u
+* L-section series arm, 1.14 pF, with L_ch as the shunt arm
+XCDC drain trap cap_cmim w=27.52u l=27.52u
+
+* third-harmonic trap, 0.71 pF across 40 nH
 XC3 trap out cap_cmim w=21.7u l=21.7u
-XC1 out vss cap_cmim w=25.5u l=25.5u
-XC2A out h2 cap_cmim w=51.6u l=51.6u
-XC2B out h2 cap_cmim w=51.6u l=51.6u
+
+* fundamental tank, 2.7 pF
+* We leave the tank about 1.8 pF heavy of resonance with 13 nH and the shorts. The low
+* capacitor corner then pulls it back into tune, which offsets part of the power lost in C_dc.
+XC1 out vss cap_cmim w=42.4u l=42.4u
+
+* 630 MHz short, 8.0 pF with 8 nH
+XC2A out h2 cap_cmim w=51.59u l=51.59u
+XC2B out h2 cap_cmim w=51.59u l=51.59u
+
+* 945 MHz short, 7.1 pF with 4 nH
 XCH3A out h3 cap_cmim w=48.6u l=48.6u
 XCH3B out h3 cap_cmim w=48.6u l=48.6u
 
-* VDD1 decoupling
-XCDEC1 vdd1 vss cap_cmim w=40.8u l=40.8u
-XCDEC2 vdd1 vss cap_cmim w=40.8u l=40.8u
+* VDD1 decoupling, 6.0 pF
+XCDEC1 vdd1 vss cap_cmim w=44.67u l=44.67u
+XCDEC2 vdd1 vss cap_cmim w=44.67u l=44.67u
 
 * estimated wire loads
-XWRX rx_out vss cparasitic c=5f
+XWCAR carrier vss cparasitic c=8f
+XWDATA data vss cparasitic c=6f
+XWEN en vss cparasitic c=10f
+XWRX rx_out vss cparasitic c=4f
 XWDRV drv_in vss cparasitic c=5f
-XWGATE gate vss cparasitic c=10f
-XWDRAIN drain vss cparasitic c=20f
+XWGATE gate vss cparasitic c=15f
+* wide strap from the switch row past C_dc to the drain pad
+XWDRAIN drain vss cparasitic c=35f
+XWTRAP trap vss cparasitic c=12f
+XWOUT out vss cparasitic c=12f
+XWH2 h2 vss cparasitic c=12f
+XWH3 h3 vss cparasitic c=12f
 
 .ends stadua_core

@@ -5,7 +5,9 @@
 XCORE vdd1 vss carrier data en drain trap out h2 h3 stadua_core
 
 * off-chip coils
-XLCH drain vdd2 coil l=215n
+* L_ch is kept low because it must also resonate about 0.1 pF of switch, strap and pad on the
+* drain. At 205 nH the drain lags and the switch turns on with it near 0.5 V at fast_hot.
+XLCH drain vdd2 coil l=190n
 XL3 trap out coil l=40n
 XL1 out vss coil l=13n
 XL2 h2 vss coil l=8n

@@ -20,8 +20,8 @@ proc efficiency::corner_voltage {variable} {
 }
 
 # Mean power that one source delivers, with its voltage and current read from the
-# same named source (node NODE driven by source vNODE)
-proc efficiency::supply_power {run node expected window} {
+# same named source (node NODE driven by source vNODE), of either sign
+proc efficiency::source_power {run node expected window} {
     variable voltage_tolerance
     set time [rawfile::time $run]
     set voltage [rawfile::vector $run "v($node)"]
@@ -33,7 +33,12 @@ proc efficiency::supply_power {run node expected window} {
     }
 
     # ngspice counts a source's current into its positive node, so a supply draws negative
-    set power [expr {-[waveform::mean $time [waveform::multiply $voltage $current] $window]}]
+    return [expr {-[waveform::mean $time [waveform::multiply $voltage $current] $window]}]
+}
+
+# The same for a supply, which must deliver power
+proc efficiency::supply_power {run node expected window} {
+    set power [source_power $run $node $expected $window]
     if {$power <= 0} {
         fail "supply $node delivers no power ([format %.3g $power] W)"
     }

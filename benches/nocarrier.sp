@@ -1,0 +1,31 @@
+* nocarrier: stage enabled with data high and the carrier absent
+.include $ROOT/circuits/coil.spice
+.include $ROOT/circuits/stadua_core.spice
+.include $ROOT/circuits/stadua_tx.spice
+
+* supplies
+Vvdd1 vdd1 0 {vdd}
+Vvdd2 vdd2 0 {vdd2}
+
+* carrier source present but silent
+Vcarrier carrier_src 0 0
+Rcarrier carrier_src carrier 50
+
+* data held high, enable rising at 20 ns
+Vdata data_src 0 {vdd}
+Rdata data_src data 50
+Ven en_src 0 pwl(0 0 20n 0 25n {vdd})
+Ren en_src en 50
+
+XTX vdd1 vdd2 0 carrier data en out stadua_tx
+Rload out 0 50
+
+* The input drifts from its precharge to the idle bias over about 1 us, and the
+* last 500 ns are averaged.
+.save v(en) v(xtx.xcore.xrx.inp) v(xtx.xcore.gate) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)
+.control
+set filetype=ascii
+tran 20p 2u 0 20p
+write nocarrier.raw
+.endc
+.end

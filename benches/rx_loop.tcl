@@ -1,0 +1,200 @@
+# rx_loop: phase margin of the receiver's bias loop, by Middlebrook double injection
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas rawfile.tcl]
+source [file join $root meas report.tcl]
+
+namespace eval rx_loop {
+    variable sweep "dec 40 1k 10G"
+}
+
+proc rx_loop::fail {message} {
+    return -code error $message
+}
+
+proc rx_loop::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+# The cells with the feedback resistor's x1 end moved to x1_loop, so a source
+# between x1 and x1_loop opens the loop inside the feedback path
+proc rx_loop::opened_netlist {text injection} {
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines {(?i)^\.subckt\s+stadua_rx\s}]
+    if {$start < 0} {
+        fail "the netlist holds no stadua_rx"
+    }
+    set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
+    set found [lsearch -all -regexp [lrange $lines $start $end] {(?i)^XRFB\s+inp\s+x1\s}]
+    if {[llength $found] != 1} {
+        fail "stadua_rx has [llength $found] feedback resistors XRFB from inp to x1, not one"
+    }
+    set index [expr {$start + [lindex $found 0]}]
+    set resistor [regsub {(?i)^(XRFB\s+inp\s+)x1(\s)} [lindex $lines $index] {\1x1_loop\2}]
+    set lines [lreplace $lines $index $index $resistor]
+    return [join [linsert $lines $end {*}$injection] \n]
+}
+
+proc rx_loop::deck {header cells root raw} {
+    return [join [list \
+        "* rx_loop: receiver bias loop opened at the feedback resistor" \
+        ".include $header" \
+        ".include $cells" \
+        ".include $root/circuits/coil.spice" \
+        ".include $root/circuits/stadua_core.spice" \
+        ".include $root/circuits/stadua_tx.spice" \
+        "Vvdd1 vdd1 0 {vdd}" \
+        "Vvdd2 vdd2 0 {vdd2}" \
+        "Vcarrier carrier_src 0 0" \
+        "Rcarrier carrier_src carrier 50" \
+        "Vdata data_src 0 {vdd}" \
+        "Rdata data_src data 50" \
+        "Ven en_src 0 {vdd}" \
+        "Ren en_src en 50" \
+        "XTX vdd1 vdd2 0 carrier data en out stadua_tx" \
+        "Rload out 0 50" \
+        ".save v(xtx.xcore.xrx.x1) v(xtx.xcore.xrx.x1_loop) i(v.xtx.xcore.xrx.vloop)" \
+        ".control" \
+        "set filetype=ascii" \
+        "ac $rx_loop::sweep" \
+        "write $raw" \
+        ".endc" \
+        ".end"] \n]
+}
+
+proc rx_loop::simulate {name text} {
+    set deck_path "$name.sp"
+    set channel [open $deck_path w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $deck_path > $name.log 2>@1} message]} {
+        fail "ngspice failed on $deck_path: $message (see $name.log)"
+    }
+    set channel [open $name.log r]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {(?i)^\s*(error|fatal).*|.*singular matrix.*|.*simulation\(s\) aborted.*} $log line]} {
+        fail "ngspice reports '[string trim $line]' in $name.log"
+    }
+    return [rawfile::read "$name.raw"]
+}
+
+proc rx_loop::complex_divide {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    set norm [expr {$b_re * $b_re + $b_im * $b_im}]
+    if {$norm == 0} {
+        fail "division by zero in the loop gain"
+    }
+    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $norm}] [expr {($a_im * $b_re - $a_re * $b_im) / $norm}]]
+}
+
+proc rx_loop::complex_multiply {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    return [list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]]
+}
+
+# Loop gain from the voltage ratio Tv and the current ratio Ti:
+# T = (Tv Ti - 1) / (Tv + Ti + 2)
+proc rx_loop::loop_gain {voltage_run current_run} {
+    set frequency [lmap value [rawfile::vector $voltage_run frequency] {lindex $value 0}]
+    set check [lmap value [rawfile::vector $current_run frequency] {lindex $value 0}]
+    if {$frequency ne $check} {
+        fail "the two injections were swept over different frequencies"
+    }
+    set gains {}
+    foreach driven [rawfile::vector $voltage_run v(xtx.xcore.xrx.x1)] \
+            fed [rawfile::vector $voltage_run v(xtx.xcore.xrx.x1_loop)] \
+            source [rawfile::vector $current_run i(v.xtx.xcore.xrx.vloop)] {
+        # the source's current runs from x1_loop to x1, so the feedback side takes -i
+        # and the inverter side the rest of the unit injection
+        set voltage_ratio [complex_divide [list [expr {-[lindex $driven 0]}] [expr {-[lindex $driven 1]}]] $fed]
+        set to_feedback [list [expr {-[lindex $source 0]}] [expr {-[lindex $source 1]}]]
+        set to_inverter [list [expr {1.0 + [lindex $source 0]}] [lindex $source 1]]
+        set current_ratio [complex_divide $to_inverter $to_feedback]
+        lassign [complex_multiply $voltage_ratio $current_ratio] product_re product_im
+        set numerator [list [expr {$product_re - 1.0}] $product_im]
+        set denominator [list [expr {[lindex $voltage_ratio 0] + [lindex $current_ratio 0] + 2.0}] \
+            [expr {[lindex $voltage_ratio 1] + [lindex $current_ratio 1]}]]
+        lappend gains [complex_divide $numerator $denominator]
+    }
+    return [list $frequency $gains]
+}
+
+# Phase margin at the first unity crossing, with the phase unwrapped from the
+# lowest frequency
+proc rx_loop::margin {frequency gains} {
+    set magnitudes {}
+    set phases {}
+    set previous {}
+    set turns 0.0
+    foreach gain $gains {
+        lassign $gain re im
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne {}} {
+            set step [expr {$phase + $turns - $previous}]
+            if {$step > 180} { set turns [expr {$turns - 360.0}] }
+            if {$step < -180} { set turns [expr {$turns + 360.0}] }
+        }
+        set previous [expr {$phase + $turns}]
+        lappend phases $previous
+    }
+
+    # A loop whose gain stays below 1 has no crossover and no margin to print,
+    # so it fails here rather than reading as a pass.
+    if {[lindex $magnitudes 0] < 1.0} {
+        fail "loop gain is [format %.3g [lindex $magnitudes 0]] at [lindex $frequency 0] Hz and never reaches 1, so there is no crossover"
+    }
+    if {abs([lindex $phases 0]) > 45} {
+        fail "loop phase at [lindex $frequency 0] Hz is [format %.1f [lindex $phases 0]] deg, not near 0, so the feedback is not negative there"
+    }
+    for {set k 1} {$k < [llength $magnitudes]} {incr k} {
+        set m_a [lindex $magnitudes [expr {$k - 1}]]
+        set m_b [lindex $magnitudes $k]
+        if {$m_a >= 1.0 && $m_b < 1.0} {
+            set share [expr {log($m_a) / (log($m_a) - log($m_b))}]
+            set f_a [lindex $frequency [expr {$k - 1}]]
+            set f_b [lindex $frequency $k]
+            set p_a [lindex $phases [expr {$k - 1}]]
+            set p_b [lindex $phases $k]
+            set crossover [expr {$f_a * pow($f_b / $f_a, $share)}]
+            set phase [expr {$p_a + $share * ($p_b - $p_a)}]
+            return [list [expr {180.0 + $phase}] $crossover [lindex $magnitudes 0]]
+        }
+    }
+    fail "loop gain stays above 1 up to [lindex $frequency end] Hz"
+}
+
+if {[report::is_main]} {
+    report::run rx_loop {
+        set header [rx_loop::environment SIGNOFF_HEADER]
+        set netlist [rx_loop::environment SIGNOFF_NETLIST]
+        cd [rx_loop::environment SIGNOFF_DIR]
+
+        set channel [open $netlist r]
+        set cells [read $channel]
+        close $channel
+
+        # voltage injection, then current injection with the source at 0 V
+        set voltage_cells [rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0 ac 1"}]
+        set current_cells [rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0" "ILOOP vss x1 dc 0 ac 1"}]
+        foreach {name text} [list rx_loop_voltage $voltage_cells rx_loop_current $current_cells] {
+            set channel [open $name.cells.spice w]
+            puts $channel $text
+            close $channel
+        }
+        set voltage_run [rx_loop::simulate rx_loop_voltage [rx_loop::deck $header rx_loop_voltage.cells.spice $root rx_loop_voltage.raw]]
+        set current_run [rx_loop::simulate rx_loop_current [rx_loop::deck $header rx_loop_current.cells.spice $root rx_loop_current.raw]]
+
+        lassign [rx_loop::loop_gain $voltage_run $current_run] frequency gains
+        lassign [rx_loop::margin $frequency $gains] phase_margin crossover low_gain
+        report::print [dict create \
+            phase_margin_deg $phase_margin \
+            crossover_mhz [expr {1e-6 * $crossover}] \
+            low_gain_db [expr {20.0 * log10($low_gain)}]]
+    }
+}

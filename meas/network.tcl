@@ -1,0 +1,111 @@
+# network figures: drain impedance and transfer to the load at the carrier and its harmonics
+set here [file dirname [file normalize [info script]]]
+source [file join $here rawfile.tcl]
+source [file join $here efficiency.tcl]
+source [file join $here report.tcl]
+
+namespace eval network {
+    variable carrier 315e6
+    # relative tolerance on the analysis frequencies
+    variable frequency_tolerance 1e-6
+}
+
+proc network::magnitude {value} {
+    lassign $value real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+proc network::phase_deg {value} {
+    lassign $value real imaginary
+    return [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+}
+
+# Complex quotient a / b
+proc network::divide {a b} {
+    lassign $a a_real a_imaginary
+    lassign $b b_real b_imaginary
+    set denominator [expr {$b_real * $b_real + $b_imaginary * $b_imaginary}]
+    if {$denominator == 0} {
+        efficiency::fail "division by a zero current"
+    }
+    return [list \
+        [expr {($a_real * $b_real + $a_imaginary * $b_imaginary) / $denominator}] \
+        [expr {($a_imaginary * $b_real - $a_real * $b_imaginary) / $denominator}]]
+}
+
+# Index of each harmonic 1..3 in the frequency vector
+proc network::harmonic_points {frequency} {
+    variable carrier
+    variable frequency_tolerance
+    set points {}
+    foreach harmonic {1 2 3} {
+        set wanted [expr {$harmonic * $carrier}]
+        set found -1
+        set index 0
+        foreach value $frequency {
+            if {abs([lindex $value 0] - $wanted) <= $frequency_tolerance * $wanted} {
+                set found $index
+                break
+            }
+            incr index
+        }
+        if {$found < 0} {
+            efficiency::fail "the analysis holds no point at [expr {$wanted / 1e6}] MHz"
+        }
+        lappend points $found
+    }
+    return $points
+}
+
+proc network::measure {path} {
+    set run [rawfile::read $path]
+    if {![dict get $run complex]} {
+        efficiency::fail "$path is not the output of an AC analysis"
+    }
+    set frequency [rawfile::vector $run frequency]
+    set drain [rawfile::vector $run v(xtx.drain)]
+    set out [rawfile::vector $run v(out)]
+    set current [rawfile::vector $run i(vsense)]
+
+    # impedance and transfer at each harmonic
+    set impedance {}
+    set transfer {}
+    foreach point [harmonic_points $frequency] {
+        # the sense source points from the drain back to the test source, so it reads the current negated
+        lassign [lindex $current $point] real imaginary
+        set injected [list [expr {-$real}] [expr {-$imaginary}]]
+        if {[magnitude $injected] < 1e-3} {
+            efficiency::fail "the test current is missing at point $point"
+        }
+        set drain_impedance [divide [lindex $drain $point] $injected]
+        # a passive drain has no negative resistance; one here means a reversed current
+        if {[lindex $drain_impedance 0] < -1e-6 * [magnitude $drain_impedance]} {
+            efficiency::fail "the drain shows a negative resistance at point $point; check the sense source's direction"
+        }
+        lappend impedance $drain_impedance
+        lappend transfer [magnitude [divide [lindex $out $point] $injected]]
+    }
+    lassign $transfer first second third
+    if {$first <= 0} {
+        efficiency::fail "no transfer to the load at the carrier"
+    }
+    foreach value [list $second $third] {
+        if {$value <= 0} {
+            efficiency::fail "a harmonic transfer of zero has no level in dB"
+        }
+    }
+
+    return [dict create \
+        z_f0_ohm [magnitude [lindex $impedance 0]] \
+        z_f0_deg [phase_deg [lindex $impedance 0]] \
+        z_2f0_ohm [magnitude [lindex $impedance 1]] \
+        z_3f0_ohm [magnitude [lindex $impedance 2]] \
+        h2_rel_db [expr {20.0 * log10($second / $first)}] \
+        h3_rel_db [expr {20.0 * log10($third / $first)}]]
+}
+
+if {[report::is_main]} {
+    report::run network {
+        report::print [network::measure [file join [efficiency::corner_dir] network.raw]]
+    }
+}

@@ -1,0 +1,20 @@
+* receiver bias loop opened at its feedback resistor, at the bench's hierarchy
+.include CELLS
+
+.subckt core
+Xrx 0 0 0 0 rx_out stadua_rx
+.ends core
+
+.subckt tx
+Xcore core
+.ends tx
+
+Xtx tx
+
+.save v(xtx.xcore.xrx.x1) v(xtx.xcore.xrx.x1_loop) i(v.xtx.xcore.xrx.vloop)
+.control
+set filetype=ascii
+ac dec 40 1k 10G
+write rx_injection.raw
+.endc
+.end

@@ -1,0 +1,525 @@
+# Tests of the startup, nocarrier, network, rx_loop and blocks measurements
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas startup.tcl]
+source [file join $root meas nocarrier.tcl]
+source [file join $root meas network.tcl]
+source [file join $root benches blocks.tcl]
+
+source [file join $root benches rx_loop.tcl]
+
+# Decks in tests/cases are run by ngspice in a scratch folder, with optional text replacements
+if {[info exists env(TMPDIR)]} {
+    set scratch [file join $env(TMPDIR) stadua_stage_[pid]]
+} else {
+    set scratch [file join /tmp stadua_stage_[pid]]
+}
+file delete -force $scratch
+file mkdir $scratch
+set deck_runs [dict create]
+
+proc run_deck {name {replacements {}}} {
+    global root scratch deck_runs
+    set key [list $name $replacements]
+    if {[dict exists $deck_runs $key]} {
+        return [dict get $deck_runs $key]
+    }
+    set folder [file join $scratch run[dict size $deck_runs]]
+    file mkdir $folder
+    set channel [open [file join $root tests cases $name.sp] r]
+    set text [string map $replacements [read $channel]]
+    close $channel
+    set channel [open [file join $folder $name.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    cd $here
+    set raw [file join $folder $name.raw]
+    if {$status || ![file exists $raw]} {
+        error "ngspice failed on $name (see [file join $folder $name.log])"
+    }
+    dict set deck_runs $key $raw
+    return $raw
+}
+
+proc file_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc case_text {name} {
+    global root
+    file_text [file join $root tests cases $name]
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+customMatch near {apply {{expected actual} {
+    foreach {name value tolerance} $expected {
+        if {![dict exists $actual $name] || abs([dict get $actual $name] - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# Complex arithmetic for the expected answers, on {real imaginary} pairs
+proc complex_add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc complex_multiply {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]
+}
+
+proc complex_divide {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    set norm [expr {$b_re * $b_re + $b_im * $b_im}]
+    list [expr {($a_re * $b_re + $a_im * $b_im) / $norm}] [expr {($a_im * $b_re - $a_re * $b_im) / $norm}]
+}
+
+proc complex_negate {a} {
+    list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}]
+}
+
+set pi [expr {acos(-1)}]
+
+# startup
+test startup-1 {ready when the input settles, the gate already switching, peak after en only} -body {
+    startup::measure [run_deck startup_gate] 0.8
+} -match near -result {
+    ready_ns 210 3.5 settled_ns 210 3.5 bias_mv 500 0.5 duty_pct 40.0 0.1
+    peak_idd2_ua 1700 2 steady_peak_idd2_ua 500 1
+}
+
+test startup-2 {ready when the gate starts after the input has settled} -body {
+    startup::measure [run_deck startup_gate {gate_start=100n gate_start=432.5n}] 0.8
+} -match near -result {ready_ns 410 3.5 settled_ns 210 3.5 duty_pct 40.0 0.1}
+
+test startup-3 {larger spike late instead of early} -body {
+    startup::measure [run_deck startup_gate {{early=1.2m late=0.9m} {early=0.9m late=1.2m}}] 0.8
+} -match near -result {peak_idd2_ua 1700 2 steady_peak_idd2_ua 500 1}
+
+test startup-4 {input still drifting with a 10 us time constant never settles} -body {
+    set input {(time < settle ? 0.8 : 0.5)}
+    startup::measure [run_deck startup_gate [list $input {(0.4 + 0.4 * exp(-time / 10u))}]] 0.8
+} -returnCodes error -match glob -result {receiver input *}
+
+test startup-5 {input ringing at 2 MHz, peaking mid-way through the final periods, never settles} -body {
+    set input {(time < settle ? 0.8 : 0.5)}
+    startup::measure [run_deck startup_gate [list $input {(0.5 + 0.03 * cos(2 * pi * 2e6 * (time - 765.4n)))}]] 0.8
+} -returnCodes error -match glob -result {receiver input *}
+
+test startup-6 {gate with 60% duty is never ready} -body {
+    startup::measure [run_deck startup_gate {{pulse(0 0.8} {pulse(0.8 0}}] 0.8
+} -returnCodes error -match glob -result {the gate never switches*}
+
+test startup-7 {gate that never starts} -body {
+    startup::measure [run_deck startup_gate {gate_start=100n gate_start=1u}] 0.8
+} -returnCodes error -match glob -result {the gate never switches*}
+
+test startup-8 {en falling instead of rising} -body {
+    startup::measure [run_deck startup_gate {{pwl(0 0 20n 0 25n 0.8)} {pwl(0 0.8 20n 0.8 25n 0)}}] 0.8
+} -returnCodes error -result {en rises through VDD1/2 0 times, not once}
+
+test startup-9 {gate not saved} -body {
+    startup::measure [run_deck startup_gate {{v(xtx.xcore.gate) i(vvdd2)} i(vvdd2)}] 0.8
+} -returnCodes error -match glob -result {*no vector 'v(xtx.xcore.gate)'*}
+
+test startup-10 {VDD2 source written the other way round} -body {
+    startup::measure [run_deck startup_gate {{Vvdd2 vdd2 0 0.25} {Vvdd2 0 vdd2 -0.25}}] 0.8
+} -returnCodes error -match glob -result {VDD2 delivers no mean current*}
+
+# nocarrier
+test nocarrier-1 {known supply currents, gate level and bias, peak after en only} -body {
+    nocarrier::measure [run_deck idle_supplies] 0.8 0.25
+} -match near -result {
+    idd2_ua 1.0 0.005 p_vdd1_uw 8.0 0.01 peak_idd2_ua 3001 1 gate_max_pct 25.0 0.1 bias_mv 450 0.1
+}
+
+test nocarrier-2 {larger spike late instead of early} -body {
+    nocarrier::measure [run_deck idle_supplies {{early=3m late=2m} {early=2m late=3m}}] 0.8 0.25
+} -match near -result {peak_idd2_ua 3001 1 idd2_ua 1.0 0.005}
+
+test nocarrier-3 {supply voltages swapped in the bench} -body {
+    nocarrier::measure [run_deck idle_supplies {{Vvdd1 vdd1 0 0.8} {Vvdd1 vdd1 0 0.25} {Vvdd2 vdd2 0 0.25} {Vvdd2 vdd2 0 0.8}}] 0.8 0.25
+} -returnCodes error -result {supply vdd2 sits at 0.8000 V, not the corner's 0.25 V}
+
+test nocarrier-4 {corner voltages given in the wrong order} -body {
+    nocarrier::measure [run_deck idle_supplies] 0.25 0.8
+} -returnCodes error -result {supply vdd2 sits at 0.2500 V, not the corner's 0.8 V}
+
+test nocarrier-5 {input still moving in the averaging window} -body {
+    nocarrier::measure [run_deck idle_supplies {{time < 300n} {time < 900n} {0.35 / 0.3} {0.35 / 0.9}}] 0.8 0.25
+} -returnCodes error -match glob -result {receiver input still moves *}
+
+test nocarrier-6 {VDD2 source written the other way round} -body {
+    nocarrier::measure [run_deck idle_supplies {{Vvdd2 vdd2 0 0.25} {Vvdd2 0 vdd2 -0.25}}] 0.8 0.25
+} -returnCodes error -match glob -result {VDD2 never draws current*}
+
+test nocarrier-7 {input ringing at 2 MHz, a whole number of periods in the window} -body {
+    nocarrier::measure [run_deck idle_supplies {{: 0.45} {: 0.45 + 0.02 * sin(2 * pi * 2e6 * time)}}] 0.8 0.25
+} -returnCodes error -match glob -result {receiver input still moves *}
+
+test nocarrier-8 {higher gate level early or late, a gate spike before en ignored} -body {
+    set gate {pwl(0 0 30n 0 35n 0.2)}
+    list \
+        [dict get [nocarrier::measure [run_deck idle_supplies [list $gate {pwl(0 0 4n 0 5n 0.8 6n 0 30n 0 35n 0.3 60n 0.3 65n 0.2)}]] 0.8 0.25] gate_max_pct] \
+        [dict get [nocarrier::measure [run_deck idle_supplies [list $gate {pwl(0 0 4n 0 5n 0.8 6n 0 30n 0 35n 0.2 600n 0.2 605n 0.3)}]] 0.8 0.25] gate_max_pct]
+} -match glob -result {37.5* 37.5*}
+
+test script-1 {the startup script prints no figure for an input that never settles} -body {
+    set folder [file join $scratch script_startup]
+    file mkdir $folder
+    set input {(time < settle ? 0.8 : 0.5)}
+    file copy -force [run_deck startup_gate [list $input {(0.4 + 0.4 * exp(-time / 10u))}]] [file join $folder startup.raw]
+    set status [catch {
+        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 tclsh [file join $root meas startup.tcl] 2>@1
+    } output]
+    list $status [regexp {=} $output] [string match {startup: receiver input*} $output]
+} -result {1 0 1}
+
+test script-2 {the nocarrier script prints every figure on a good file} -body {
+    set folder [file join $scratch script_nocarrier]
+    file mkdir $folder
+    file copy -force [run_deck idle_supplies] [file join $folder nocarrier.raw]
+    exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 SIGNOFF_VDD2=0.25 tclsh [file join $root meas nocarrier.tcl]
+} -result {idd2_ua = 1
+p_vdd1_uw = 8
+peak_idd2_ua = 3001
+gate_max_pct = 25
+bias_mv = 450}
+
+# network
+proc network_expected {shunt} {
+    global pi
+    set figures {}
+    foreach harmonic {1 2 3} {
+        set omega [expr {2 * $pi * 315e6 * $harmonic}]
+        set susceptance [expr {$shunt eq "capacitor" ? $omega * 2e-12 : -1.0 / ($omega * 30e-9)}]
+        set impedance [complex_divide {1 0} [list [expr {1.0 / 80}] $susceptance]]
+        lappend magnitudes [expr {hypot([lindex $impedance 0], [lindex $impedance 1])}]
+        lappend phases [expr {atan2([lindex $impedance 1], [lindex $impedance 0]) * 180 / $pi}]
+    }
+    lassign $magnitudes first second third
+    return [list \
+        z_f0_ohm $first [expr {1e-3 * $first}] \
+        z_f0_deg [lindex $phases 0] 0.05 \
+        z_2f0_ohm $second [expr {1e-3 * $second}] \
+        z_3f0_ohm $third [expr {1e-3 * $third}] \
+        h2_rel_db [expr {20 * log10($second / $first)}] 0.01 \
+        h3_rel_db [expr {20 * log10($third / $first)}] 0.01]
+}
+
+test network-1 {capacitive drain, phase below zero} -body {
+    expr {[dict get [network::measure [run_deck drain_network]] z_f0_deg] < 0}
+} -result 1
+
+test network-2 {capacitive drain, figures to 0.1%} -body {
+    network::measure [run_deck drain_network]
+} -match near -result [network_expected capacitor]
+
+test network-3 {inductive drain, phase above zero} -body {
+    network::measure [run_deck drain_network {{C1 drain 0 2p} {L1 drain 0 30n}}]
+} -match near -result [network_expected inductor]
+
+test network-4 {a transient raw file} -body {
+    network::measure [run_deck startup_gate]
+} -returnCodes error -match glob -result {*is not the output of an AC analysis}
+
+test network-5 {sweep without a point at 630 MHz} -body {
+    network::measure [run_deck drain_network {{ac lin 3} {ac lin 4}}]
+} -returnCodes error -result {the analysis holds no point at 630.0 MHz}
+
+test network-6 {test current source left at zero} -body {
+    network::measure [run_deck drain_network {{dc 0 ac 1} {dc 0 ac 0}}]
+} -returnCodes error -match glob -result {the test current is missing*}
+
+test network-7 {sense current not saved} -body {
+    network::measure [run_deck drain_network {{ i(vsense)} {}}]
+} -returnCodes error -match glob -result {*no vector 'i(vsense)'*}
+
+test network-8 {sense source written backwards} -body {
+    network::measure [run_deck drain_network {{Vsense xtx.drain inject 0} {Vsense inject xtx.drain 0}}]
+} -returnCodes error -match glob -result {the drain shows a negative resistance*}
+
+# rx_loop on made-up sweeps: the loop T is split into an inverter side and a
+# feedback side with an impedance ratio r = Zo / ZL that is not small, and the
+# two injections are built from Tv = a + r and Ti = (1 + a) / r with a = T (1 + r)
+proc injection_runs {frequency loop} {
+    foreach f $frequency {
+        set gain [{*}$loop $f]
+        set ratio [list 0.3 [expr {0.2 * $f / 1e6}]]
+        set a [complex_multiply $gain [complex_add {1 0} $ratio]]
+        set voltage_ratio [complex_add $a $ratio]
+        set current_ratio [complex_divide [complex_add {1 0} $a] $ratio]
+        set fed [complex_divide {1 0} [complex_add {1 0} $voltage_ratio]]
+        lappend x1 [complex_negate [complex_multiply $voltage_ratio $fed]]
+        lappend x1_loop $fed
+        lappend source [complex_negate [complex_divide {1 0} [complex_add {1 0} $current_ratio]]]
+        lappend sweep [list $f 0]
+    }
+    set voltage_run [dict create path voltage.raw complex 1 vectors [dict create \
+        frequency $sweep v(xtx.xcore.xrx.x1) $x1 v(xtx.xcore.xrx.x1_loop) $x1_loop]]
+    set current_run [dict create path current.raw complex 1 vectors [dict create \
+        frequency $sweep i(v.xtx.xcore.xrx.vloop) $source]]
+    return [list $voltage_run $current_run]
+}
+
+# 40 points a decade from 1 kHz, as the bench sweeps
+proc sweep {{stop 10e9}} {
+    set frequency {}
+    for {set k 0} {1e3 * pow(10, $k / 40.0) <= $stop * 1.0001} {incr k} {
+        lappend frequency [expr {1e3 * pow(10, $k / 40.0)}]
+    }
+    return $frequency
+}
+
+# Gain over (1 + jf/pole)^count at frequency f
+proc pole_gain {gain pole count f} {
+    set denominator {1 0}
+    for {set k 0} {$k < $count} {incr k} {
+        set denominator [complex_multiply $denominator [list 1 [expr {$f / $pole}]]]
+    }
+    complex_divide [list $gain 0] $denominator
+}
+
+test rx-1 {loop gain rebuilt from both injections} -body {
+    set frequency [sweep]
+    lassign [injection_runs $frequency {pole_gain 100 1e5 1}] voltage_run current_run
+    lassign [rx_loop::loop_gain $voltage_run $current_run] -> gains
+    set worst 0
+    foreach f $frequency gain $gains {
+        set expected [pole_gain 100 1e5 1 $f]
+        set error [complex_add $gain [complex_negate $expected]]
+        set worst [expr {max($worst, hypot([lindex $error 0], [lindex $error 1]) / hypot([lindex $expected 0], [lindex $expected 1]))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test rx-2 {single-pole loop of gain 100} -body {
+    lassign [injection_runs [sweep] {pole_gain 100 1e5 1}] voltage_run current_run
+    lassign [rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]] margin crossover low_gain
+    list [near $margin [expr {180 - atan(sqrt(9999.0)) * 180 / $pi}] 0.5] \
+        [near $crossover [expr {1e5 * sqrt(9999.0)}] 1e5] [near $low_gain 100 0.01]
+} -result {1 1 1}
+
+test rx-3 {three-pole loop past -180 degrees at crossover has a negative margin} -body {
+    lassign [injection_runs [sweep] {pole_gain 10 1e6 3}] voltage_run current_run
+    set margin [lindex [rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]] 0]
+    set expected [expr {180 - 3 * atan(sqrt(pow(10, 2 / 3.0) - 1)) * 180 / $pi}]
+    list [expr {$expected < 0}] [near $margin $expected 0.5]
+} -result {1 1}
+
+test rx-4 {loop gain below 1 everywhere} -body {
+    lassign [injection_runs [sweep] {pole_gain 0.5 1e5 1}] voltage_run current_run
+    rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]
+} -returnCodes error -match glob -result {loop gain is 0.5 at 1000.0 Hz and never reaches 1*}
+
+test rx-5 {injections swept over different frequencies} -body {
+    lassign [injection_runs [sweep] {pole_gain 100 1e5 1}] voltage_run
+    lassign [injection_runs [sweep 1e9] {pole_gain 100 1e5 1}] -> current_run
+    rx_loop::loop_gain $voltage_run $current_run
+} -returnCodes error -result {the two injections were swept over different frequencies}
+
+test rx-6 {positive feedback at low frequency} -body {
+    lassign [injection_runs [sweep] {pole_gain -100 1e5 1}] voltage_run current_run
+    rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]
+} -returnCodes error -match glob -result {*so the feedback is not negative there}
+
+test rx-7 {sweep ending below the crossover} -body {
+    lassign [injection_runs [sweep 1e6] {pole_gain 100 1e5 1}] voltage_run current_run
+    rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]
+} -returnCodes error -match glob -result {loop gain stays above 1 up to *}
+
+# rx_loop on a made-up receiver cell opened and simulated at the bench's hierarchy
+proc rx_cell_runs {cells} {
+    global scratch
+    set index [llength [glob -nocomplain -directory $scratch rx_cells_*]]
+    set runs {}
+    foreach injection [list {"VLOOP x1_loop x1 dc 0 ac 1"} {"VLOOP x1_loop x1 dc 0" "ILOOP vss x1 dc 0 ac 1"}] {
+        set path [write_text [file join $scratch rx_cells_$index[llength $runs].spice] [rx_loop::opened_netlist $cells $injection]]
+        lappend runs [rawfile::read [run_deck rx_injection [list CELLS $path]]]
+    }
+    return $runs
+}
+
+# T = A / (1 + s Ro Co) * Zc / (ZL + Zo), with ZL = R_fb + Zc and Zo = Ro / (1 + s Ro Co)
+proc rx_cell_gain {gain f} {
+    global pi
+    set omega [expr {2 * $pi * $f}]
+    set output_pole [list 1 [expr {$omega * 1e3 * 10.6e-12}]]
+    set input [complex_divide {1 0} [list 0 [expr {$omega * 1e-12}]]]
+    set output [complex_divide {1e3 0} $output_pole]
+    set load [complex_add {1e6 0} $input]
+    complex_divide [complex_multiply [list $gain 0] $input] [complex_multiply $output_pole [complex_add $load $output]]
+}
+
+test rx-8 {phase margin of a simulated two-pole loop} -body {
+    set frequency [sweep]
+    set expected_margin {}
+    set previous {}
+    foreach f $frequency {
+        set gain [rx_cell_gain 100 $f]
+        set magnitude [expr {hypot([lindex $gain 0], [lindex $gain 1])}]
+        if {$previous ne {} && $previous >= 1 && $magnitude < 1} {
+            # refine the crossover by bisection in log frequency
+            set low [expr {log($f) - log(10) / 40}]
+            set high [expr {log($f)}]
+            for {set k 0} {$k < 60} {incr k} {
+                set middle [expr {0.5 * ($low + $high)}]
+                set g [rx_cell_gain 100 [expr {exp($middle)}]]
+                if {hypot([lindex $g 0], [lindex $g 1]) >= 1} { set low $middle } else { set high $middle }
+            }
+            set g [rx_cell_gain 100 [expr {exp($low)}]]
+            set expected_margin [expr {180 + atan2([lindex $g 1], [lindex $g 0]) * 180 / $pi}]
+            break
+        }
+        set previous $magnitude
+    }
+    lassign [rx_cell_runs [case_text rx_cell.spice]] voltage_run current_run
+    set margin [lindex [rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]] 0]
+    list [expr {$expected_margin > 30 && $expected_margin < 80}] [near $margin $expected_margin 0.5]
+} -result {1 1}
+
+test rx-9 {simulated loop with a gain of 0.5} -body {
+    lassign [rx_cell_runs [string map {-100 -0.5} [case_text rx_cell.spice]]] voltage_run current_run
+    rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]
+} -returnCodes error -match glob -result {loop gain is 0.5 at * Hz and never reaches 1*}
+
+test rx-10 {opened netlist moves one resistor end and adds the source inside stadua_rx} -body {
+    set cells [case_text rx_cell.spice]
+    set opened [split [rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0 ac 1"}] \n]
+    set original [split $cells \n]
+    set end [lsearch -regexp $opened {^\.ends stadua_rx}]
+    list [expr {[llength $opened] - [llength $original]}] \
+        [lindex $opened [expr {$end - 1}]] \
+        [lsearch -inline $opened XRFB*] \
+        [expr {[lsearch -exact $opened [lsearch -inline $original XRFB*]] < 0}] \
+        [expr {[lreplace $opened [expr {$end - 1}] [expr {$end - 1}]] eq [lreplace $original [lsearch $original XRFB*] [lsearch $original XRFB*] [lsearch -inline $opened XRFB*]]}]
+} -result {1 {VLOOP x1_loop x1 dc 0 ac 1} {XRFB inp x1_loop vss feedback} 1 1}
+
+test rx-11 {netlist without a feedback resistor} -body {
+    rx_loop::opened_netlist [string map {XRFB XRB} [case_text rx_cell.spice]] {"VLOOP x1_loop x1 dc 0 ac 1"}
+} -returnCodes error -result {stadua_rx has 0 feedback resistors XRFB from inp to x1, not one}
+
+test rx-12 {netlist with two feedback resistors} -body {
+    set cells [string map {"Cin inp vss 1p" "Cin inp vss 1p\nXRFB inp x1 vss feedback"} [case_text rx_cell.spice]]
+    rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0 ac 1"}
+} -returnCodes error -result {stadua_rx has 2 feedback resistors XRFB from inp to x1, not one}
+
+test rx-13 {netlist without stadua_rx} -body {
+    rx_loop::opened_netlist [string map {stadua_rx stadua_tx} [case_text rx_cell.spice]] {"VLOOP x1_loop x1 dc 0 ac 1"}
+} -returnCodes error -result {the netlist holds no stadua_rx}
+
+# blocks, with made-up core, tx and cells in a copy of the project layout
+proc blocks_root {{cells blocks_cells.spice}} {
+    global root scratch
+    set folder [file join $scratch blocks_[llength [glob -nocomplain -directory $scratch blocks_*]]]
+    file mkdir [file join $folder circuits] [file join $folder benches]
+    write_text [file join $folder circuits stadua_core.spice] [case_text blocks_core.spice]
+    write_text [file join $folder circuits stadua_tx.spice] [case_text blocks_tx.spice]
+    write_text [file join $folder circuits coil.spice] [case_text blocks_coil.spice]
+    file copy [file join $root benches cw.sp] [file join $folder benches cw.sp]
+    write_text [file join $folder cells.spice] [case_text $cells]
+    write_text [file join $folder header.spice] [case_text blocks_header.spice]
+    return $folder
+}
+
+# Runs write_deck with the project root and the corner's files pointed at the copy
+proc write_blocks_deck {folder} {
+    global root env
+    set saved $root
+    set root $folder
+    set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set status [catch {blocks::write_deck [file join $folder blocks.sp]} message options]
+    set root $saved
+    unset env(SIGNOFF_NETLIST) env(SIGNOFF_HEADER)
+    if {$status} {
+        return -options $options $message
+    }
+    return [split [string trimright [file_text [file join $folder blocks.sp]]] \n]
+}
+
+test blocks-1 {subcircuits read with their ports and bodies} -body {
+    set definitions [blocks::subcircuits [case_text blocks_tx.spice]]
+    list [dict keys $definitions] [lindex [dict get $definitions stadua_tx] 0] [llength [lindex [dict get $definitions stadua_tx] 1]]
+} -result {stadua_tx {vdd1 vdd2 vss carrier data en out} 3}
+
+test blocks-2 {a subcircuit with parameters} -body {
+    blocks::subcircuits [string map {"stadua_tx vdd1 vdd2 vss carrier data en out" "stadua_tx vdd1 vdd2 vss carrier data en out m=1"} [case_text blocks_tx.spice]]
+} -returnCodes error -result {subcircuit stadua_tx has parameters, which the flattening does not handle}
+
+test blocks-3 {expand names inner nets after the path and keeps ports and ground} -body {
+    set definitions [blocks::subcircuits [case_text blocks_core.spice]\n[case_text blocks_tx.spice]]
+    lmap line [blocks::expand $definitions {XTX vdd1 vdd2 0 carrier data en out stadua_tx}] {join $line}
+} -result {{xtx_xcore_xrx vdd1 0 carrier en xtx_xcore_rx_out stadua_rx} {xtx_xcore_xook vdd1 0 xtx_xcore_rx_out data en xtx_xcore_drv_in stadua_ook} {xtx_xcore_xdrv vdd1 0 xtx_xcore_drv_in xtx_xcore_gate stadua_driver} {xtx_xcore_xsw xtx_xcore_gate xtx_drain 0 stadua_switch} {xtx_xcore_xcdec vdd1 0 cap c=6p} {xtx_xcore_xwgate xtx_xcore_gate 0 cap c=15f} {xtx_xcore_xpath carrier out 0 path} {xtx_xlch xtx_drain vdd2 coil l=190n} {xtx_xpvdd1 vdd1 0 cap c=50f}}
+
+test blocks-4 {an instance with a net too few} -body {
+    set definitions [blocks::subcircuits [case_text blocks_core.spice]\n[case_text blocks_tx.spice]]
+    blocks::expand $definitions {XTX vdd1 vdd2 0 carrier data en stadua_tx}
+} -returnCodes error -result {XTX connects 6 nets to the 7 ports of stadua_tx}
+
+test blocks-5 {a core holding a plain device} -body {
+    set core [string map {"XCDEC vdd1 vss cap c=6p" "CDEC vdd1 vss 6p"} [case_text blocks_core.spice]]
+    set definitions [blocks::subcircuits $core\n[case_text blocks_tx.spice]]
+    blocks::expand $definitions {XTX vdd1 vdd2 0 carrier data en out stadua_tx}
+} -returnCodes error -result {stadua_core holds 'CDEC vdd1 vss 6p', which is not a subcircuit instance}
+
+test blocks-6 {each block on its own supply, every other line of the cw bench kept} -body {
+    set folder [blocks_root]
+    set deck [write_blocks_deck $folder]
+    set kept {}
+    foreach line [blocks::logical_lines [file_text [file join $root benches cw.sp]]] {
+        if {![regexp {^(\.include|XTX|\.save|write)} $line] && [lsearch -exact $deck $line] < 0} {
+            lappend kept "lost: $line"
+        }
+    }
+    list $kept \
+        [lsearch -inline -all $deck {xtx_xcore_x[rod]* *}] \
+        [lsearch -inline -all $deck {Vvdd1_*}] \
+        [lsearch -inline -all $deck {*vdd1 0 cap*}] \
+        [llength [lsearch -all $deck {.include *}]] \
+        [lsearch -inline -all $deck {write *}]
+} -result {{} {{xtx_xcore_xrx vdd1_rx 0 carrier en xtx_xcore_rx_out stadua_rx} {xtx_xcore_xook vdd1_ook 0 xtx_xcore_rx_out data en xtx_xcore_drv_in stadua_ook} {xtx_xcore_xdrv vdd1_driver 0 xtx_xcore_drv_in xtx_xcore_gate stadua_driver}} {{Vvdd1_rx vdd1_rx 0 {vdd}} {Vvdd1_ook vdd1_ook 0 {vdd}} {Vvdd1_driver vdd1_driver 0 {vdd}}} {{xtx_xcore_xcdec vdd1 0 cap c=6p} {xtx_xpvdd1 vdd1 0 cap c=50f}} 3 {{write blocks.raw}}}
+
+test blocks-7 {per-block VDD1 power from the simulated split deck} -body {
+    set folder [blocks_root]
+    write_blocks_deck $folder
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b blocks.sp > blocks.log 2>@1}
+    cd $here
+    blocks::measure [file join $folder blocks.raw] 0.8 0.25
+} -match near -result {
+    p_rx_uw 8.0 0.01 p_ook_nw 400 0.5 p_driver_uw 40.0 0.05 p_vdd1_uw 48.4 0.05 p_vdd2_uw 62.5 0.1 pout_dbm -10.09 0.01
+}
+
+test blocks-8 {a block cell without a vdd1 port} -body {
+    set cells [string map {"stadua_ook vdd1 vss" "stadua_ook vdd vss" "R1 vdd1 vss 1.6meg" "R1 vdd vss 1.6meg"} [case_text blocks_cells.spice]]
+    set folder [blocks_root]
+    write_text [file join $folder cells.spice] $cells
+    write_blocks_deck $folder
+} -returnCodes error -match glob -result {stadua_ook in * has no vdd1 port}
+
+file delete -force $scratch
+cleanupTests
