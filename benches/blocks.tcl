@@ -8,6 +8,7 @@ source [file join $root meas rawfile.tcl]
 source [file join $root meas waveform.tcl]
 source [file join $root meas efficiency.tcl]
 source [file join $root meas report.tcl]
+source [file join $root meas spice.tcl]
 
 namespace eval blocks {
     variable carrier 315e6
@@ -222,10 +223,7 @@ if {[report::is_main]} {
         blocks::write_deck $deck
         file delete [file join $folder blocks.raw]
         cd $folder
-        if {[catch {exec ngspice -b blocks.sp > blocks.log 2>@1} message]} {
-            efficiency::fail "ngspice failed on $deck ($message); see [file join $folder blocks.log]"
-        }
-        report::print [blocks::measure [file join $folder blocks.raw] \
+        report::print [blocks::measure [spice::run blocks] \
             [efficiency::corner_voltage SIGNOFF_VDD] [efficiency::corner_voltage SIGNOFF_VDD2]]
     }
 }

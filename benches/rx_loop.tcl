@@ -2,6 +2,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas rawfile.tcl]
 source [file join $root meas report.tcl]
+source [file join $root meas complex.tcl]
+source [file join $root meas spice.tcl]
 
 namespace eval rx_loop {
     variable sweep "dec 40 1k 10G"
@@ -65,36 +67,10 @@ proc rx_loop::deck {header cells root raw} {
 }
 
 proc rx_loop::simulate {name text} {
-    set deck_path "$name.sp"
-    set channel [open $deck_path w]
+    set channel [open $name.sp w]
     puts $channel $text
     close $channel
-    if {[catch {exec ngspice -b $deck_path > $name.log 2>@1} message]} {
-        fail "ngspice failed on $deck_path: $message (see $name.log)"
-    }
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {(?i)^\s*(error|fatal).*|.*singular matrix.*|.*simulation\(s\) aborted.*} $log line]} {
-        fail "ngspice reports '[string trim $line]' in $name.log"
-    }
-    return [rawfile::read "$name.raw"]
-}
-
-proc rx_loop::complex_divide {a b} {
-    lassign $a a_re a_im
-    lassign $b b_re b_im
-    set norm [expr {$b_re * $b_re + $b_im * $b_im}]
-    if {$norm == 0} {
-        fail "division by zero in the loop gain"
-    }
-    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $norm}] [expr {($a_im * $b_re - $a_re * $b_im) / $norm}]]
-}
-
-proc rx_loop::complex_multiply {a b} {
-    lassign $a a_re a_im
-    lassign $b b_re b_im
-    return [list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]]
+    return [rawfile::read [spice::run $name]]
 }
 
 # Loop gain from the voltage ratio Tv and the current ratio Ti:
@@ -111,15 +87,16 @@ proc rx_loop::loop_gain {voltage_run current_run} {
             source [rawfile::vector $current_run i(v.xtx.xcore.xrx.vloop)] {
         # the source's current runs from x1_loop to x1, so the feedback side takes -i
         # and the inverter side the rest of the unit injection
-        set voltage_ratio [complex_divide [list [expr {-[lindex $driven 0]}] [expr {-[lindex $driven 1]}]] $fed]
-        set to_feedback [list [expr {-[lindex $source 0]}] [expr {-[lindex $source 1]}]]
-        set to_inverter [list [expr {1.0 + [lindex $source 0]}] [lindex $source 1]]
-        set current_ratio [complex_divide $to_inverter $to_feedback]
-        lassign [complex_multiply $voltage_ratio $current_ratio] product_re product_im
-        set numerator [list [expr {$product_re - 1.0}] $product_im]
-        set denominator [list [expr {[lindex $voltage_ratio 0] + [lindex $current_ratio 0] + 2.0}] \
-            [expr {[lindex $voltage_ratio 1] + [lindex $current_ratio 1]}]]
-        lappend gains [complex_divide $numerator $denominator]
+        set voltage_ratio [complex::divide [complex::negate $driven] $fed]
+        set to_feedback [complex::negate $source]
+        set to_inverter [complex::add {1 0} $source]
+        set current_ratio [complex::divide $to_inverter $to_feedback]
+        set numerator [complex::add [complex::multiply $voltage_ratio $current_ratio] {-1 0}]
+        set denominator [complex::add [complex::add $voltage_ratio $current_ratio] {2 0}]
+        if {[catch {complex::divide $numerator $denominator} gain]} {
+            fail "the loop gain has a zero denominator"
+        }
+        lappend gains $gain
     }
     return [list $frequency $gains]
 }
@@ -132,9 +109,8 @@ proc rx_loop::margin {frequency gains} {
     set previous {}
     set turns 0.0
     foreach gain $gains {
-        lassign $gain re im
-        lappend magnitudes [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        lappend magnitudes [complex::magnitude $gain]
+        set phase [complex::phase_deg $gain]
         if {$previous ne {}} {
             set step [expr {$phase + $turns - $previous}]
             if {$step > 180} { set turns [expr {$turns - 360.0}] }

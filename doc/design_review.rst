@@ -40,7 +40,7 @@ under the table.
        a gain stage and a buffer.
      - startup.ready_ns at every corner: 161.9 to 234.9 ns, worst at slow_cold. cw.ge_pct at
        fast_hot: 14.7%. The receiver takes about 31 uW at fast_hot (blocks bench), just over the
-       plan's 30 uW.
+       plan's 30 uW (runs/schematic-corners.md).
    * - R4
      - At 50% duty the switch discharges the drain from about 0.36 V at each turn-on, and drain
        efficiency falls to 27 to 29% at typical.

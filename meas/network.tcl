@@ -2,35 +2,13 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here rawfile.tcl]
 source [file join $here efficiency.tcl]
+source [file join $here complex.tcl]
 source [file join $here report.tcl]
 
 namespace eval network {
     variable carrier 315e6
     # relative tolerance on the analysis frequencies
     variable frequency_tolerance 1e-6
-}
-
-proc network::magnitude {value} {
-    lassign $value real imaginary
-    return [expr {hypot($real, $imaginary)}]
-}
-
-proc network::phase_deg {value} {
-    lassign $value real imaginary
-    return [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
-}
-
-# Complex quotient a / b
-proc network::divide {a b} {
-    lassign $a a_real a_imaginary
-    lassign $b b_real b_imaginary
-    set denominator [expr {$b_real * $b_real + $b_imaginary * $b_imaginary}]
-    if {$denominator == 0} {
-        efficiency::fail "division by a zero current"
-    }
-    return [list \
-        [expr {($a_real * $b_real + $a_imaginary * $b_imaginary) / $denominator}] \
-        [expr {($a_imaginary * $b_real - $a_real * $b_imaginary) / $denominator}]]
 }
 
 # Index of each harmonic 1..3 in the frequency vector
@@ -74,16 +52,16 @@ proc network::measure {path} {
         # the sense source points from the drain back to the test source, so it reads the current negated
         lassign [lindex $current $point] real imaginary
         set injected [list [expr {-$real}] [expr {-$imaginary}]]
-        if {[magnitude $injected] < 1e-3} {
+        if {[complex::magnitude $injected] < 1e-3} {
             efficiency::fail "the test current is missing at point $point"
         }
-        set drain_impedance [divide [lindex $drain $point] $injected]
+        set drain_impedance [complex::divide [lindex $drain $point] $injected]
         # a passive drain has no negative resistance; one here means a reversed current
-        if {[lindex $drain_impedance 0] < -1e-6 * [magnitude $drain_impedance]} {
+        if {[lindex $drain_impedance 0] < -1e-6 * [complex::magnitude $drain_impedance]} {
             efficiency::fail "the drain shows a negative resistance at point $point; check the sense source's direction"
         }
         lappend impedance $drain_impedance
-        lappend transfer [magnitude [divide [lindex $out $point] $injected]]
+        lappend transfer [complex::magnitude [complex::divide [lindex $out $point] $injected]]
     }
     lassign $transfer first second third
     if {$first <= 0} {
@@ -96,10 +74,10 @@ proc network::measure {path} {
     }
 
     return [dict create \
-        z_f0_ohm [magnitude [lindex $impedance 0]] \
-        z_f0_deg [phase_deg [lindex $impedance 0]] \
-        z_2f0_ohm [magnitude [lindex $impedance 1]] \
-        z_3f0_ohm [magnitude [lindex $impedance 2]] \
+        z_f0_ohm [complex::magnitude [lindex $impedance 0]] \
+        z_f0_deg [complex::phase_deg [lindex $impedance 0]] \
+        z_2f0_ohm [complex::magnitude [lindex $impedance 1]] \
+        z_3f0_ohm [complex::magnitude [lindex $impedance 2]] \
         h2_rel_db [expr {20.0 * log10($second / $first)}] \
         h3_rel_db [expr {20.0 * log10($third / $first)}]]
 }

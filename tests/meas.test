@@ -1,72 +1,7 @@
 # Tests of the Tcl measurements on waveforms with known answers
-package require tcltest
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $root meas cw.tcl]
 source [file join $root meas tx.tcl]
-
-# Decks in tests/cases are run by ngspice in a scratch folder, with optional text replacements
-if {[info exists env(TMPDIR)]} {
-    set scratch [file join $env(TMPDIR) stadua_meas_[pid]]
-} else {
-    set scratch [file join /tmp stadua_meas_[pid]]
-}
-file delete -force $scratch
-file mkdir $scratch
-set deck_runs [dict create]
-
-proc run_deck {name {replacements {}}} {
-    global root scratch deck_runs
-    set key [list $name $replacements]
-    if {[dict exists $deck_runs $key]} {
-        return [dict get $deck_runs $key]
-    }
-    set folder [file join $scratch run[dict size $deck_runs]]
-    file mkdir $folder
-    set channel [open [file join $root tests cases $name.sp] r]
-    set text [string map $replacements [read $channel]]
-    close $channel
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
-    cd $here
-    set raw [file join $folder $name.raw]
-    if {$status || ![file exists $raw]} {
-        error "ngspice failed on $name (see [file join $folder $name.log])"
-    }
-    dict set deck_runs $key $raw
-    return $raw
-}
-
-# Copy of a raw file with its text changed by a script
-proc edited_copy {raw suffix script} {
-    set channel [open $raw r]
-    set text [read $channel]
-    close $channel
-    set text [apply [list text $script] $text]
-    set copy [file rootname $raw]_$suffix.raw
-    set channel [open $copy w]
-    puts -nonewline $channel $text
-    close $channel
-    return $copy
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-customMatch near {apply {{expected actual} {
-    foreach {name value tolerance} $expected {
-        if {![dict exists $actual $name] || abs([dict get $actual $name] - $value) > $tolerance} {
-            return 0
-        }
-    }
-    return 1
-}}}
 
 # known harmonics
 test harmonics-1 {fundamental, 2nd and 3rd of a known sum of sines} -body {

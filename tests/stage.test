@@ -1,8 +1,5 @@
 # Tests of the startup, nocarrier, network, rx_loop and blocks measurements
-package require tcltest
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $root meas startup.tcl]
 source [file join $root meas nocarrier.tcl]
 source [file join $root meas network.tcl]
@@ -10,94 +7,9 @@ source [file join $root benches blocks.tcl]
 
 source [file join $root benches rx_loop.tcl]
 
-# Decks in tests/cases are run by ngspice in a scratch folder, with optional text replacements
-if {[info exists env(TMPDIR)]} {
-    set scratch [file join $env(TMPDIR) stadua_stage_[pid]]
-} else {
-    set scratch [file join /tmp stadua_stage_[pid]]
-}
-file delete -force $scratch
-file mkdir $scratch
-set deck_runs [dict create]
-
-proc run_deck {name {replacements {}}} {
-    global root scratch deck_runs
-    set key [list $name $replacements]
-    if {[dict exists $deck_runs $key]} {
-        return [dict get $deck_runs $key]
-    }
-    set folder [file join $scratch run[dict size $deck_runs]]
-    file mkdir $folder
-    set channel [open [file join $root tests cases $name.sp] r]
-    set text [string map $replacements [read $channel]]
-    close $channel
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
-    cd $here
-    set raw [file join $folder $name.raw]
-    if {$status || ![file exists $raw]} {
-        error "ngspice failed on $name (see [file join $folder $name.log])"
-    }
-    dict set deck_runs $key $raw
-    return $raw
-}
-
-proc file_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc case_text {name} {
     global root
     file_text [file join $root tests cases $name]
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-customMatch near {apply {{expected actual} {
-    foreach {name value tolerance} $expected {
-        if {![dict exists $actual $name] || abs([dict get $actual $name] - $value) > $tolerance} {
-            return 0
-        }
-    }
-    return 1
-}}}
-
-# Complex arithmetic for the expected answers, on {real imaginary} pairs
-proc complex_add {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-
-proc complex_multiply {a b} {
-    lassign $a a_re a_im
-    lassign $b b_re b_im
-    list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]
-}
-
-proc complex_divide {a b} {
-    lassign $a a_re a_im
-    lassign $b b_re b_im
-    set norm [expr {$b_re * $b_re + $b_im * $b_im}]
-    list [expr {($a_re * $b_re + $a_im * $b_im) / $norm}] [expr {($a_im * $b_re - $a_re * $b_im) / $norm}]
-}
-
-proc complex_negate {a} {
-    list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}]
 }
 
 set pi [expr {acos(-1)}]
@@ -215,7 +127,7 @@ proc network_expected {shunt} {
     foreach harmonic {1 2 3} {
         set omega [expr {2 * $pi * 315e6 * $harmonic}]
         set susceptance [expr {$shunt eq "capacitor" ? $omega * 2e-12 : -1.0 / ($omega * 30e-9)}]
-        set impedance [complex_divide {1 0} [list [expr {1.0 / 80}] $susceptance]]
+        set impedance [complex::divide {1 0} [list [expr {1.0 / 80}] $susceptance]]
         lappend magnitudes [expr {hypot([lindex $impedance 0], [lindex $impedance 1])}]
         lappend phases [expr {atan2([lindex $impedance 1], [lindex $impedance 0]) * 180 / $pi}]
     }
@@ -268,13 +180,13 @@ proc injection_runs {frequency loop} {
     foreach f $frequency {
         set gain [{*}$loop $f]
         set ratio [list 0.3 [expr {0.2 * $f / 1e6}]]
-        set a [complex_multiply $gain [complex_add {1 0} $ratio]]
-        set voltage_ratio [complex_add $a $ratio]
-        set current_ratio [complex_divide [complex_add {1 0} $a] $ratio]
-        set fed [complex_divide {1 0} [complex_add {1 0} $voltage_ratio]]
-        lappend x1 [complex_negate [complex_multiply $voltage_ratio $fed]]
+        set a [complex::multiply $gain [complex::add {1 0} $ratio]]
+        set voltage_ratio [complex::add $a $ratio]
+        set current_ratio [complex::divide [complex::add {1 0} $a] $ratio]
+        set fed [complex::divide {1 0} [complex::add {1 0} $voltage_ratio]]
+        lappend x1 [complex::negate [complex::multiply $voltage_ratio $fed]]
         lappend x1_loop $fed
-        lappend source [complex_negate [complex_divide {1 0} [complex_add {1 0} $current_ratio]]]
+        lappend source [complex::negate [complex::divide {1 0} [complex::add {1 0} $current_ratio]]]
         lappend sweep [list $f 0]
     }
     set voltage_run [dict create path voltage.raw complex 1 vectors [dict create \
@@ -297,9 +209,9 @@ proc sweep {{stop 10e9}} {
 proc pole_gain {gain pole count f} {
     set denominator {1 0}
     for {set k 0} {$k < $count} {incr k} {
-        set denominator [complex_multiply $denominator [list 1 [expr {$f / $pole}]]]
+        set denominator [complex::multiply $denominator [list 1 [expr {$f / $pole}]]]
     }
-    complex_divide [list $gain 0] $denominator
+    complex::divide [list $gain 0] $denominator
 }
 
 test rx-1 {loop gain rebuilt from both injections} -body {
@@ -309,7 +221,7 @@ test rx-1 {loop gain rebuilt from both injections} -body {
     set worst 0
     foreach f $frequency gain $gains {
         set expected [pole_gain 100 1e5 1 $f]
-        set error [complex_add $gain [complex_negate $expected]]
+        set error [complex::add $gain [complex::negate $expected]]
         set worst [expr {max($worst, hypot([lindex $error 0], [lindex $error 1]) / hypot([lindex $expected 0], [lindex $expected 1]))}]
     }
     expr {$worst < 1e-9}
@@ -367,10 +279,10 @@ proc rx_cell_gain {gain f} {
     global pi
     set omega [expr {2 * $pi * $f}]
     set output_pole [list 1 [expr {$omega * 1e3 * 10.6e-12}]]
-    set input [complex_divide {1 0} [list 0 [expr {$omega * 1e-12}]]]
-    set output [complex_divide {1e3 0} $output_pole]
-    set load [complex_add {1e6 0} $input]
-    complex_divide [complex_multiply [list $gain 0] $input] [complex_multiply $output_pole [complex_add $load $output]]
+    set input [complex::divide {1 0} [list 0 [expr {$omega * 1e-12}]]]
+    set output [complex::divide {1e3 0} $output_pole]
+    set load [complex::add {1e6 0} $input]
+    complex::divide [complex::multiply [list $gain 0] $input] [complex::multiply $output_pole [complex::add $load $output]]
 }
 
 test rx-8 {phase margin of a simulated two-pole loop} -body {

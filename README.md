@@ -52,7 +52,7 @@ All figures below come from the schematic (circuits/, with estimated wire loads 
 | Network, load transfer at 2f0 against f0 (network.h2_rel_db) | at most -30 dB | -44.5 | -37.2 | -31.7 |
 | Network, load transfer at 3f0 against f0 (network.h3_rel_db) | at most -30 dB | -53.9 | -38.0 | -39.0 |
 
-Global efficiency over five fixed-seed mismatch samples at typical is 18.62 to 18.69%. The split of VDD1 power between the blocks comes from the blocks bench (`signoff sim signoff/stadua.toml blocks`), which feeds each block from its own source: at typical the receiver takes 15.0 uW and the driver with the switch gate 18.0 uW, and at fast_hot 30.6 and 24.4 uW. The OOK gate takes well under 1 nW.
+Global efficiency over five fixed-seed mismatch samples at typical is 18.62 to 18.69% (same run). The split of VDD1 power between the blocks comes from the blocks bench, which feeds each block from its own source (`signoff sim signoff/stadua.toml blocks` at each corner, kept in runs/schematic-corners.md): at typical the receiver takes 15.0 uW and the driver with the switch gate 18.0 uW, and at fast_hot 30.6 and 24.4 uW. The OOK gate takes well under 1 nW.
 
 VDD1 power at typical is 33 uW, 4 uW over the plan's budget of 29 uW, because the receiver had to be sized for slow_cold. Output power sits 0.38 dB inside the row at slow_cold and 0.24 dB at fast_hot (runs/stage-corners.md).
 

@@ -1,6 +1,6 @@
 # Schematic at the locked corners
 
-Figures printed by `signoff run signoff/stadua.toml` on the schematic at the three locked corners, copied from its run folder (build/signoff/stadua/spec). The table at the end is that run's spec/table.md.
+Figures printed by `signoff run signoff/stadua.toml` on the schematic at the three locked corners, copied from its run folder (build/signoff/stadua/spec). The table at the end is that run's spec/table.md. The same run of `.ci/run` on a clean clone of the committed tree printed the same figures.
 
 cw typical: pout_dbm=-19.27 h2_dbc=-52.99 h3_dbc=-75.16 de_pct=38.85 ge_pct=18.66 p_on_uw=63.36 p_vdd1_uw=32.93 p_vdd2_uw=30.43 duty_pct=44.55 gate_low_pct=-3.722 gate_high_pct=102.6 drain_on_mv=360.8 settle_db=-6.466e-05 
 cw slow_cold: pout_dbm=-21.62 h2_dbc=-44.23 h3_dbc=-60.83 de_pct=39.97 ge_pct=16.62 p_on_uw=41.44 p_vdd1_uw=24.21 p_vdd2_uw=17.23 duty_pct=43.49 gate_low_pct=-8.143 gate_high_pct=102.6 drain_on_mv=196.2 settle_db=1.49e-06 
@@ -20,6 +20,12 @@ network fast_hot: z_f0_ohm=1205 z_f0_deg=-44.54 z_2f0_ohm=126.8 z_3f0_ohm=1837 h
 rx_loop typical: phase_margin_deg=82.09 crossover_mhz=15.48 low_gain_db=29.72 
 rx_loop slow_cold: phase_margin_deg=77.36 crossover_mhz=6.975 low_gain_db=28.85 
 rx_loop fast_hot: phase_margin_deg=85.95 crossover_mhz=21.8 low_gain_db=28.56 
+
+Power of each block, from `signoff sim signoff/stadua.toml blocks --corner CORNER --samples 0` at each corner (the blocks bench is used by no row, so `signoff run` does not run it):
+
+blocks typical: p_rx_uw=14.95 p_ook_nw=-0.04822 p_driver_uw=17.98 p_vdd1_uw=32.93 p_vdd2_uw=30.43 pout_dbm=-19.27
+blocks slow_cold: p_rx_uw=9.757 p_ook_nw=-0.01702 p_driver_uw=14.45 p_vdd1_uw=24.21 p_vdd2_uw=17.23 pout_dbm=-21.62
+blocks fast_hot: p_rx_uw=30.63 p_ook_nw=4.464 p_driver_uw=24.44 p_vdd1_uw=55.08 p_vdd2_uw=46.78 pout_dbm=-18.24
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
