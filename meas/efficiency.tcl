@@ -19,18 +19,23 @@ proc efficiency::corner_voltage {variable} {
     return $::env($variable)
 }
 
-# Mean power that one source delivers, with its voltage and current read from the
-# same named source (node NODE driven by source vNODE), of either sign
-proc efficiency::source_power {run node expected window} {
+# Voltage vector of a supply node, whose mean must match the corner's value
+proc efficiency::check_voltage {run node expected window} {
     variable voltage_tolerance
-    set time [rawfile::time $run]
     set voltage [rawfile::vector $run "v($node)"]
-    set current [rawfile::vector $run "i(v$node)"]
-
-    set mean_voltage [waveform::mean $time $voltage $window]
+    set mean_voltage [waveform::mean [rawfile::time $run] $voltage $window]
     if {abs($mean_voltage - $expected) > $voltage_tolerance} {
         fail "supply $node sits at [format %.4f $mean_voltage] V, not the corner's $expected V"
     }
+    return $voltage
+}
+
+# Mean power that one source delivers, with its voltage and current read from the
+# same named source (node NODE driven by source vNODE), of either sign
+proc efficiency::source_power {run node expected window} {
+    set time [rawfile::time $run]
+    set voltage [check_voltage $run $node $expected $window]
+    set current [rawfile::vector $run "i(v$node)"]
 
     # ngspice counts a source's current into its positive node, so a supply draws negative
     return [expr {-[waveform::mean $time [waveform::multiply $voltage $current] $window]}]

@@ -42,10 +42,7 @@ proc nocarrier::measure {path vdd vdd2} {
     }
 
     # VDD2 current, checked against its own source's voltage
-    set voltage2 [waveform::mean $time [rawfile::vector $run v(vdd2)] $window]
-    if {abs($voltage2 - $vdd2) > $efficiency::voltage_tolerance} {
-        efficiency::fail "supply vdd2 sits at [format %.4f $voltage2] V, not the corner's $vdd2 V"
-    }
+    efficiency::check_voltage $run vdd2 $vdd2 $window
     set current2 [rawfile::vector $run i(vvdd2)]
     set idd2 [expr {-[waveform::mean $time $current2 $window]}]
     set peak2 [waveform::maximum $time [lmap value $current2 {expr {-$value}}] [list $t_enable $t_end]]
