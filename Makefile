@@ -25,7 +25,7 @@ test:
 	@cat signoff/pending
 
 # crossings outside the locked corners, recorded under runs/crossings
-CROSSINGS := fast_hot_low_supply slow_hot fast_hot_low_vdd2_low_cap slow_cold_high_cap
+CROSSINGS := fast_hot_low_supply slow_hot typical_cold_high_cap fast_cold slow_cold_low_res fast_hot_high_res
 CROSSING_BENCHES := cw startup network
 
 crossings:

@@ -20,11 +20,11 @@ Ren en_src en 50
 XTX vdd1 vdd2 0 carrier data en out stadua_tx
 Rload out 0 50
 
-* the first bit's middle starts at 350 ns, so earlier points are not kept
+* saved from 0, so the VDD2 peak at the first bit start is seen
 .save v(out) v(data) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)
 .control
 set filetype=ascii
-tran 20p 3.1u 300n 20p
+tran 20p 3.1u 0 20p
 write tx.raw
 .endc
 .end

@@ -15,22 +15,28 @@ namespace eval tx {
     variable zero_max_dbm -46.0
 }
 
-# Start times of the pattern's bits, from the falling and rising data edges
+# Start times of the pattern's bits, from the data edges: a rise, a fall a bit later and
+# a rise one more bit later
 proc tx::bit_starts {time data vdd} {
     variable bit_time
     set level [expr {0.5 * $vdd}]
     set window [list [lindex $time 0] [lindex $time end]]
     set falls [waveform::crossings $time $data $level fall $window]
     set rises [waveform::crossings $time $data $level rise $window]
-    if {[llength $falls] != 1 || [llength $rises] != 1} {
-        efficiency::fail "data shows [llength $falls] falling and [llength $rises] rising edges, not one each of 1-0-1"
+    if {[llength $falls] != 1 || [llength $rises] != 2} {
+        efficiency::fail "data shows [llength $falls] falling and [llength $rises] rising edges, not the three edges of 1-0-1"
     }
-    set fall [lindex $falls 0]
-    set rise [lindex $rises 0]
-    if {abs(($rise - $fall) - $bit_time) > 0.01 * $bit_time} {
-        efficiency::fail "the zero bit lasts [expr {$rise - $fall}] s, not $bit_time s"
+    lassign $rises first third
+    set second [lindex $falls 0]
+    if {!($first < $second && $second < $third)} {
+        efficiency::fail "data edges come in the wrong order for 1-0-1"
     }
-    return [list [expr {$fall - $bit_time}] $fall $rise]
+    foreach {start end} [list $first $second $second $third] {
+        if {abs(($end - $start) - $bit_time) > 0.01 * $bit_time} {
+            efficiency::fail "a bit lasts [expr {$end - $start}] s, not $bit_time s"
+        }
+    }
+    return [list $first $second $third]
 }
 
 # Carrier power at the load in each bit, in dBm
@@ -43,7 +49,8 @@ proc tx::bit_powers {run vdd} {
     set data [rawfile::vector $run v(data)]
     set powers {}
     set windows {}
-    foreach start [bit_starts $time $data $vdd] bit $pattern {
+    set starts [bit_starts $time $data $vdd]
+    foreach start $starts bit $pattern {
         set middle [expr {$start + 0.5 * $bit_time}]
         set sent [expr {[waveform::at $time $data $middle] > 0.5 * $vdd}]
         if {$sent != $bit} {
@@ -53,7 +60,7 @@ proc tx::bit_powers {run vdd} {
         lappend windows $window
         lappend powers [dict get [efficiency::load_spectrum $run out $carrier $window] dbm]
     }
-    return [list $powers $windows]
+    return [list $powers $windows $starts]
 }
 
 # Bits right, and the weakest one against the strongest zero
@@ -75,14 +82,17 @@ proc tx::judge {powers} {
     }
     set weakest_one [tcl::mathfunc::min {*}$ones]
     set strongest_zero [tcl::mathfunc::max {*}$zeros]
-    return [dict create bits_ok $right on_off_db [expr {$weakest_one - $strongest_zero}] \
+
+    # A silent one makes the ratio a floor against a floor, which means nothing, so it reads 0 dB.
+    set ratio [expr {$weakest_one < $one_min_dbm ? 0.0 : $weakest_one - $strongest_zero}]
+    return [dict create bits_ok $right on_off_db $ratio \
         weakest_one_dbm $weakest_one strongest_zero_dbm $strongest_zero]
 }
 
 proc tx::measure {path vdd vdd2} {
     variable pattern
     set run [rawfile::read $path]
-    lassign [bit_powers $run $vdd] powers windows
+    lassign [bit_powers $run $vdd] powers windows starts
     set figures [judge $powers]
 
     # VDD2 current in the zero bit against the ones
@@ -107,6 +117,10 @@ proc tx::measure {path vdd vdd2} {
     dict set figures idd2_off_ua [expr {1e6 * $off}]
     dict set figures idd2_off_pct [expr {100.0 * $off / $on_mean}]
     dict set figures p_off_uw [expr {1e6 * [efficiency::supply_power $run vdd1 $vdd $window]}]
+
+    # peak VDD2 current from the first bit's start on, which takes in every bit start
+    set drawn [lmap value $current {expr {-$value}}]
+    dict set figures peak_idd2_ua [expr {1e6 * [waveform::maximum $time $drawn [list [lindex $starts 0] [lindex $time end]]]}]
     return $figures
 }
 

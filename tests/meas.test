@@ -60,17 +60,37 @@ test tx-2 {1-0-1 with the weaker one first} -body {
     tx::measure [run_deck pattern {{first=31.6228e-3 third=28.1838e-3} {first=28.1838e-3 third=31.6228e-3}}] 0.8 0.25
 } -match near -result {bits_ok 3 0 on_off_db 59.0 0.05 weakest_one_dbm -21.0 0.02}
 
-test tx-3 {a one at -27 dBm is a wrong bit} -body {
+test tx-3 {a one at -27 dBm is a wrong bit, and the ratio reads 0 dB} -body {
     tx::measure [run_deck pattern {{third=28.1838e-3} {third=14.1254e-3}}] 0.8 0.25
-} -match near -result {bits_ok 2 0 on_off_db 53.0 0.05}
+} -match near -result {bits_ok 2 0 on_off_db 0 0 weakest_one_dbm -27.0 0.02}
 
 test tx-4 {data held high is no 1-0-1} -body {
     tx::measure [run_deck pattern {{1.105u 0 2.1u 0} {1.105u 0.8 2.1u 0.8}}] 0.8 0.25
-} -returnCodes error -match glob -result {data shows 0 falling and 0 rising edges*}
+} -returnCodes error -match glob -result {data shows 0 falling and 1 rising edges*}
 
 test tx-5 {worst picked in both orders} -body {
     list [tx::judge {-20 -60 -23}] [tx::judge {-23 -60 -20}]
 } -result {{bits_ok 3 on_off_db 37 weakest_one_dbm -23 strongest_zero_dbm -60} {bits_ok 3 on_off_db 37 weakest_one_dbm -23 strongest_zero_dbm -60}}
+
+test tx-6 {a silent one bit reads 0 dB, first or last} -body {
+    set first [tx::measure [run_deck pattern {{first=31.6228e-3} {first=31.6228e-6}}] 0.8 0.25]
+    set last [tx::measure [run_deck pattern {{third=28.1838e-3} {third=31.6228e-6}}] 0.8 0.25]
+    list [dict get $first bits_ok] [dict get $first on_off_db] [dict get $last bits_ok] [dict get $last on_off_db]
+} -result {2 0.0 2 0.0}
+
+test tx-7 {VDD2 peak at the first or the third bit start, and none before the pattern} -body {
+    set spikes {}
+    foreach start {0.12u 2.12u 50n} {
+        set run [run_deck pattern [list {Rload out 0 50} "Rload out 0 50\nIspike vdd2 0 pulse(0 1m $start 1n 1n 2n)"]]
+        lappend spikes [format %.1f [dict get [tx::measure $run 0.8 0.25] peak_idd2_ua]]
+    }
+    set spikes
+} -result {1100.0 1100.0 100.0}
+
+test tx-8 {data of 0-1-0 is refused} -body {
+    tx::measure [run_deck pattern {{pwl(0 0 100n 0 105n 0.8 1.1u 0.8 1.105u 0 2.1u 0 2.105u 0.8 3.1u 0.8 3.105u 0)}
+        {pwl(0 0.8 100n 0.8 105n 0 1.1u 0 1.105u 0.8 2.1u 0.8 2.105u 0 3.1u 0 3.105u 0.8)}}] 0.8 0.25
+} -returnCodes error -result {data shows 2 falling and 1 rising edges, not the three edges of 1-0-1}
 
 # damaged files
 test raw-1 {missing file} -body {

@@ -10,7 +10,7 @@ Vvdd2 vdd2 0 0.25
 Bvdd2 vdd2 0 i = v(data) > 0.4 ? 100u : 0.1u
 .control
 set filetype=ascii
-tran 50p 3.1u 300n 50p
+tran 50p 3.1u 0 50p
 write pattern.raw v(out) v(data) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)
 .endc
 .end
