@@ -30,18 +30,4 @@ XCH3B out h3 cap_cmim w=48.6u l=48.6u
 XCDEC1 vdd1 vss cap_cmim w=44.67u l=44.67u
 XCDEC2 vdd1 vss cap_cmim w=44.67u l=44.67u
 
-* estimated wire loads
-XWCAR carrier vss cparasitic c=8f
-XWDATA data vss cparasitic c=6f
-XWEN en vss cparasitic c=10f
-XWRX rx_out vss cparasitic c=4f
-XWDRV drv_in vss cparasitic c=5f
-XWGATE gate vss cparasitic c=15f
-* wide strap from the switch row past C_dc to the drain pad
-XWDRAIN drain vss cparasitic c=35f
-XWTRAP trap vss cparasitic c=12f
-XWOUT out vss cparasitic c=12f
-XWH2 h2 vss cparasitic c=12f
-XWH3 h3 vss cparasitic c=12f
-
 .ends stadua_core

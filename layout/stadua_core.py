@@ -1,0 +1,424 @@
+# stadua_core layout from the SG13G2 PCells: python3 layout/stadua_core.py OUT.gds
+import os
+import sys
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
+sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# receiver devices, left to right: name, kind, w, l, fingers, drain, gate, source
+RECEIVER = [
+    ("MFOOT", "nmos", "2u", "0.13u", 1, "foot", "en", "vss"),
+    ("MN", "nmos", "2u", "0.5u", 1, "x1", "inp", "foot"),
+    ("MP", "pmos", "16u", "0.26u", 4, "x1", "inp", "vdd1"),
+    ("MN2", "nmos", "0.4u", "0.5u", 1, "x2", "x1", "vss"),
+    ("MP2", "pmos", "3u", "0.13u", 1, "x2", "x1", "vdd1"),
+    ("MCLAMP", "pmos", "0.5u", "0.13u", 1, "x1", "en", "vdd1"),
+    ("MN3", "nmos", "0.7u", "0.13u", 1, "rx_out", "x2", "vss"),
+    ("MP3", "pmos", "2u", "0.26u", 1, "rx_out", "x2", "vdd1"),
+]
+
+# receiver resistors: name, first end, second end, w, segment length, segments
+RESISTORS = [
+    ("XRFB", "x1", "inp", "0.5u", "50u", 2),
+    ("XRPU", "inp", "vdd1", "0.5u", "50u", 16),
+]
+
+# MIM capacitors, side in um
+CAPACITORS = {
+    "XCIN": 18.0, "XCDC": 27.52, "XC3": 21.7, "XC1": 42.4,
+    "XC2A": 51.59, "XC2B": 51.59, "XCH3A": 48.6, "XCH3B": 48.6,
+    "XCDEC1": 44.67, "XCDEC2": 44.67,
+}
+
+OOK = [
+    ("XMND", "nmos", "0.15u", "0.13u", 1, "data_b", "data", "vss"),
+    ("XMPD", "pmos", "0.3u", "0.13u", 1, "data_b", "data", "vdd1"),
+    ("XMNE", "nmos", "0.15u", "0.13u", 1, "en_b", "en", "vss"),
+    ("XMPE", "pmos", "0.3u", "0.13u", 1, "en_b", "en", "vdd1"),
+    ("XMNK1", "nmos", "0.3u", "0.13u", 1, "pass_b", "data", "nand_mid"),
+    ("XMPK1", "pmos", "0.3u", "0.13u", 1, "pass_b", "data", "vdd1"),
+    ("XMNK2", "nmos", "0.3u", "0.13u", 1, "nand_mid", "en", "vss"),
+    ("XMPK2", "pmos", "0.3u", "0.13u", 1, "pass_b", "en", "vdd1"),
+    ("XMNP", "nmos", "0.15u", "0.13u", 1, "pass", "pass_b", "vss"),
+    ("XMPP", "pmos", "0.3u", "0.13u", 1, "pass", "pass_b", "vdd1"),
+    ("XMNPASS", "nmos", "1u", "0.26u", 1, "drv_in", "pass", "rx_out"),
+    ("XMPPASS", "pmos", "3u", "0.13u", 1, "drv_in", "pass_b", "rx_out"),
+    ("XMNOFFD", "nmos", "0.3u", "0.13u", 1, "drv_in", "data_b", "vss"),
+    ("XMNOFFE", "nmos", "0.3u", "0.13u", 1, "drv_in", "en_b", "vss"),
+]
+
+DRIVER = [
+    ("XMN1", "nmos", "0.95u", "0.26u", 1, "n1", "drv_in", "vss"),
+    ("XMP1", "pmos", "1.2u", "0.13u", 1, "n1", "drv_in", "vdd1"),
+    ("XMN2", "nmos", "3u", "0.13u", 1, "gate", "n1", "vss"),
+    ("XMP2", "pmos", "5u", "0.13u", 1, "gate", "n1", "vdd1"),
+]
+
+# Metal3 track of each channel net; nets on one track must not overlap in x
+TRACKS = {
+    "inp": 0, "data_b": 0, "n1": 0,
+    "x1": 1, "en_b": 1, "gate": 1,
+    "foot": 2, "x2": 2, "pass": 2,
+    "en": 3, "drv_in": 3,
+    "rx_out": 4,
+    "data": 5,
+    "pass_b": 6,
+    "nand_mid": 7,
+}
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0),
+}
+VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+PAD = 0.29
+GRID = 0.005
+TRACK_PITCH = 0.6
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("stadua_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x1, y1, x2, y2):
+    info = LAYERS[layer] if layer in LAYERS else layer
+    index = layout.layer(*info)
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+    top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, side):
+    rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def label(metal, text, x, y):
+    layer, _ = LAYERS[metal]
+    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, x, y))
+
+
+def wire(metal, x1, y1, x2, y2, width=PAD):
+    """Manhattan segment, extended by half its width at each end."""
+    half = width / 2
+    rect(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def stack(x, y, low, high):
+    """Vias from metal low to metal high, with pads on every metal between."""
+    x, y = snap(x), snap(y)
+    for metal in range(low, high):
+        square(VIAS[metal], x, y, VIA_SIZE[metal])
+        for level in (metal, metal + 1):
+            if metal == 5:
+                side = 0.62 if level == 5 else 1.64
+                square(level, x, y, side)
+            else:
+                # tall enough for the minimum areas (M1 0.09, M2 to M5 0.144 um2)
+                height = 0.36 if level == 1 else 0.52
+                rect(level, x - PAD / 2, y - height / 2, x + PAD / 2, y + height / 2)
+
+
+def pcell(name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"PCell {name} not found; is a local file shadowing sg13g2_pycell_lib?")
+    return cell
+
+
+def place(name, params, x, y, mirror=False):
+    cell = pcell(name, params)
+    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def shapes_of(cell, trans, layer):
+    boxes = {(b.left, b.bottom, b.right, b.top) for b in
+             (s.dbbox().transformed(trans) for s in cell.shapes(layout.layer(*LAYERS[layer])).each())}
+    return sorted(db.DBox(*b) for b in boxes)
+
+
+def activ_box(cell, trans):
+    box = db.DBox()
+    for shape in shapes_of(cell, trans, "activ"):
+        box += shape
+    return box
+
+
+# Channel nets collect pins: (x, y, metal) where a Metal2 or Metal4 drop starts
+pins = {}
+
+
+def pin(net, x, y, metal=2):
+    pins.setdefault(net, []).append((x, y, metal))
+
+
+def mos(name, kind, w, l, fingers, drain, gate, source, x, rows):
+    """One transistor column; returns the x where the next one may start."""
+    cell = pcell(kind, {"w": w, "l": l, "ng": str(fingers)})
+    box = activ_box(cell, db.DTrans())
+    if kind == "nmos":
+        inward, edge_y = 1, rows["nmos_bottom"] + box.height()
+        y = rows["nmos_bottom"] - box.bottom
+        rail, rail_edge = "vss", rows["vss_top"]
+    else:
+        inward, edge_y = -1, rows["pmos_top"] - box.height()
+        y = rows["pmos_top"] - box.top
+        rail, rail_edge = "vdd1", rows["vdd1_bottom"]
+    trans = db.DTrans(db.DVector(x - box.left, y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    box = activ_box(cell, trans)
+    stripes = shapes_of(cell, trans, 1)
+    poly = shapes_of(cell, trans, "poly")
+
+    # gate contact beside the channel edge, to the right of the device
+    pad_x, pad_y = box.right + 0.45, edge_y + inward * 0.40
+    for finger in poly:
+        rect("poly", finger.left, edge_y, finger.right, edge_y + inward * 0.55)
+    rect("poly", poly[0].left, edge_y + inward * 0.25, pad_x + 0.15, edge_y + inward * 0.55)
+    square("cont", pad_x, pad_y, 0.16)
+    stack(pad_x, pad_y, 1, 2)
+    pin(gate, pad_x, pad_y)
+
+    # sources and drains: to the rail on Metal1, or up to Metal2 at the channel edge
+    via_y = edge_y - inward * 0.15
+    for net, group in ((source, stripes[0::2]), (drain, stripes[1::2])):
+        if net == rail:
+            outer = box.bottom if kind == "nmos" else box.top
+            for stripe in group:
+                rect(1, stripe.left, rail_edge - inward * 0.1, stripe.right, outer + inward * 0.1)
+            continue
+        for stripe in group:
+            rect(1, stripe.left - 0.05, via_y - 0.18, stripe.right + 0.05, via_y + 0.18)
+            square(VIAS[1], stripe.center().x, via_y, 0.19)
+            square(2, stripe.center().x, via_y, PAD)
+        if len(group) > 1:
+            wire(2, group[0].center().x, via_y, group[-1].center().x, via_y)
+        pin(net, group[0].center().x, via_y)
+    return pad_x + PAD / 2 + 0.6
+
+
+def cap(name, x, y):
+    """MIM capacitor with its Metal5 plate's lower left corner at (x, y)."""
+    side = CAPACITORS[name]
+    place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x + 0.6, y + 0.6)
+    plate = db.DBox(x, y, x + side + 1.2, y + side + 1.2)
+    return plate, plate.enlarged(-0.78, -0.78)
+
+
+def route(net, track_y):
+    """Metal3 track over the net's pins, each pin dropped to it on Metal2 or Metal4."""
+    xs = [x for x, _, _ in pins[net]]
+    wire(3, min(xs), track_y, max(xs), track_y)
+    for x, y, metal in pins[net]:
+        wire(metal, x, y, x, track_y)
+        square(VIAS[min(metal, 3)], x, track_y, 0.19)
+        if metal == 4:
+            square(3, x, track_y, PAD)
+    return min(xs), max(xs)
+
+
+# ---------------------------------------------------------------- floor plan
+devices = RECEIVER + OOK + DRIVER
+nmos_height = max(float(w[:-1]) / n for _, k, w, _, n, *_ in devices if k == "nmos")
+pmos_height = max(float(w[:-1]) / n for _, k, w, _, n, *_ in devices if k == "pmos")
+track_count = max(TRACKS.values()) + 1
+rows = {"vss_top": 1.0, "nmos_bottom": 2.0}
+track0 = rows["nmos_bottom"] + nmos_height + 1.2
+rows["pmos_top"] = track0 + (track_count - 1) * TRACK_PITCH + 1.2 + pmos_height
+rows["vdd1_bottom"] = rows["pmos_top"] + 1.0
+vdd1_top = rows["vdd1_bottom"] + 1.0
+
+# input capacitor at the left end of the row
+cin_plate, cin_top = cap("XCIN", 0, 0)
+label(6, "carrier", cin_top.center().x, cin_top.center().y)
+row_x0 = cin_plate.right + 2.0
+
+# receiver, OOK gate and driver, one column a device
+x = row_x0
+for name, kind, w, l, fingers, drain, gate, source in devices:
+    x = mos(name, kind, w, l, fingers, drain, gate, source, x, rows)
+row_x1 = x
+
+# well: one NWell over the PMOS row and its ties under the vdd1 rail
+rect("nwell", row_x0 - 0.5, rows["pmos_top"] - pmos_height - 0.8, row_x1, vdd1_top + 0.24)
+place("ntap1", {"w": f"{row_x1 - row_x0 - 0.5:.2f}u", "l": "1u"}, row_x0, rows["vdd1_bottom"])
+rect(1, row_x0 - 0.5, rows["vdd1_bottom"], row_x1, vdd1_top)
+label(1, "vdd1", row_x0, rows["vdd1_bottom"] + 0.5)
+
+# ---------------------------------------------------------------- switch
+# Two mirrored halves in one row. The gate strap runs under both on Metal1 and is fed
+# at both ends, the drain bar runs over both, and ptap bars ring them.
+sw_y = 3.0
+ring_left = row_x1 + 1.0
+half_a = ring_left + 0.78 + 1.6
+cell, trans = place("nmos", {"w": "16u", "l": "0.13u", "ng": "8"}, half_a, sw_y)
+box_a = activ_box(cell, trans)
+half_b = box_a.right + 1.0 + box_a.width()
+cell_b, trans_b = place("nmos", {"w": "16u", "l": "0.13u", "ng": "8"}, half_b, sw_y, mirror=True)
+box_b = activ_box(cell_b, trans_b)
+ring_right = box_b.right + 1.6
+ring_top = sw_y + 3.6
+
+stripes = shapes_of(cell, trans, 1) + shapes_of(cell_b, trans_b, 1)
+sources = [s for k, s in enumerate(stripes) if k % 9 % 2 == 0]
+drains = [s for k, s in enumerate(stripes) if k % 9 % 2 == 1]
+fingers = shapes_of(cell, trans, "poly") + shapes_of(cell_b, trans_b, "poly")
+
+# gate strap: poly bar under each half, a contact a finger, Metal1 over all
+strap_y = sw_y - 0.4
+for box, group in ((box_a, fingers[:8]), (box_b, fingers[8:])):
+    rect("poly", group[0].center().x - 0.15, strap_y - 0.15, group[-1].center().x + 0.15, sw_y - 0.18)
+    for finger in group:
+        square("cont", finger.center().x, strap_y, 0.16)
+feed_left, feed_right = box_a.left - 0.8, box_b.right + 0.8
+rect(1, feed_left - PAD / 2, strap_y - 0.15, feed_right + PAD / 2, strap_y + 0.15)
+label(1, "gate", feed_left, strap_y)
+for feed in (feed_left, feed_right):
+    stack(feed, strap_y, 1, 4)
+wire(4, feed_left, strap_y, feed_right, strap_y)
+pin("gate", feed_left, strap_y, 4)
+
+# sources to the ring on Metal2
+source_y = sw_y + 0.4
+for stripe in sources:
+    stack(stripe.center().x, source_y, 1, 2)
+wire(2, ring_left + 0.39, source_y, ring_right + 0.39, source_y, 0.4)
+for bar_x in (ring_left + 0.39, ring_right + 0.39):
+    stack(bar_x, source_y, 1, 2)
+
+# drain bar and its stacks to the TopMetal1 strap
+drain_y = sw_y + 2.55
+for stripe in drains:
+    rect(1, stripe.left, sw_y + 1.9, stripe.right, drain_y)
+rect(1, drains[0].left, drain_y - 0.25, drains[-1].right, drain_y + 0.25)
+for box in (box_a, box_b):
+    for share in (0.2, 0.5, 0.8):
+        stack(snap(box.left + share * box.width()), drain_y, 1, 6)
+
+# substrate ring: the vss rail below, ptap bars left, right and above
+for bar_x in (ring_left, ring_right):
+    place("ptap1", {"w": "0.78u", "l": f"{ring_top - 1.75:.2f}u"}, bar_x, 1.3)
+    rect(1, bar_x, 0.5, bar_x + 0.78, ring_top + 0.6)
+place("ptap1", {"w": f"{ring_right - ring_left + 0.78:.2f}u", "l": "0.78u"}, ring_left, ring_top)
+rect(1, ring_left, ring_top + 0.1, ring_right + 0.78, ring_top + 0.68)
+
+# vss rail with its ties, under the whole row and the switch
+rail_right = ring_right + 0.78
+place("ptap1", {"w": f"{rail_right - row_x0 + 0.5:.2f}u", "l": "0.78u"}, row_x0 - 0.5, 0.11)
+rect(1, row_x0 - 0.5, 0, rail_right, rows["vss_top"])
+label(1, "vss", row_x0, 0.5)
+
+# ---------------------------------------------------------------- output network, bottom strip
+cdc_plate, cdc_top = cap("XCDC", rail_right + 2.5, 0)
+rect(6, drains[0].left - 0.5, drain_y - 0.82, cdc_top.left + 1.0, drain_y + 0.82)
+label(6, "drain", box_a.center().x, drain_y)
+
+# trap: XCDC bottom plate up to XC3's top plate
+trap_x, trap_y = cdc_plate.right + 1.78, cdc_plate.center().y
+c3_plate, c3_top = cap("XC3", trap_x + 1.5, 0)
+rect(5, cdc_plate.right - 0.5, trap_y - 1.5, trap_x + 0.31, trap_y + 1.5)
+stack(trap_x, trap_y, 5, 6)
+rect(6, trap_x - 0.82, trap_y - 0.82, c3_top.left + 1.0, trap_y + 0.82)
+label(6, "trap", trap_x, trap_y)
+
+strip_top = max(cin_plate.top, cdc_plate.top, vdd1_top + 2.0)
+
+# ---------------------------------------------------------------- receiver resistors
+row_a = strip_top + 3.0
+res_x, res_top = row_x0, row_a
+for name, first, second, w, length, segments in RESISTORS:
+    if segments % 2:
+        raise SystemExit(f"{name} needs an even number of segments to end on one side")
+    place("rhigh", {"w": w, "l": length, "NumberOfSegments": str(segments)}, res_x + 0.2, row_a + 0.61)
+    ends = ((first, res_x + 0.45), (second, res_x + 0.45 + 2.0 * (segments - 1)))
+    for net, end_x in ends:
+        end_y = row_a + 0.61 - 0.28
+        if net == "vdd1":
+            rect(1, end_x - 0.23, vdd1_top - 0.1, end_x + 0.23, end_y)
+        else:
+            stack(end_x, end_y, 1, 4)
+            pin(net, end_x, end_y, 4)
+    res_x += 2.0 * segments + 1.0
+    res_top = max(res_top, row_a + 1.22 + float(length[:-1]))
+
+# input capacitor's bottom plate to the inp track
+inp_y = track0 + TRACKS["inp"] * TRACK_PITCH
+rect(5, cin_plate.right - 0.5, inp_y - 0.5, row_x0 - 0.5, inp_y + 0.5)
+stack(row_x0 - 0.9, inp_y, 4, 5)
+pin("inp", row_x0 - 0.9, inp_y, 4)
+
+# ---------------------------------------------------------------- channel
+spans = {}
+for net, track in TRACKS.items():
+    if net not in pins:
+        raise SystemExit(f"net {net} has a track but no pins")
+    spans[net] = (track, route(net, track0 + track * TRACK_PITCH))
+for net in pins:
+    if net not in TRACKS:
+        raise SystemExit(f"net {net} has pins but no track")
+for net, (track, (left, right)) in spans.items():
+    for other, (track2, (left2, right2)) in spans.items():
+        if net < other and track == track2 and left2 < right + 0.8 and left < right2 + 0.8:
+            raise SystemExit(f"nets {net} and {other} overlap on track {track}")
+for net in ("data", "en", "rx_out", "drv_in"):
+    left, _ = spans[net][1]
+    label(3, net, left, track0 + TRACKS[net] * TRACK_PITCH)
+
+# ---------------------------------------------------------------- decoupling, row A
+dec1_plate, dec1_top = cap("XCDEC1", res_x + 2.0, row_a)
+dec2_plate, dec2_top = cap("XCDEC2", dec1_plate.right + 2.0, row_a)
+middle = dec1_plate.center().y
+rect(5, dec1_plate.right - 0.5, middle - 2.5, dec2_plate.left + 0.5, middle + 2.5)
+rect(6, dec1_top.right - 0.5, middle - 2.5, dec2_top.left + 0.5, middle + 2.5)
+
+# vss: Metal5 strap from XCDEC1's plate down to the rail
+vss_x = dec1_plate.left + 1.5
+rect(5, vss_x - 1.0, 0.2, vss_x + 1.0, dec1_plate.bottom + 1.0)
+stack(vss_x, 0.5, 1, 5)
+
+# vdd1: TopMetal1 tab from XCDEC1's top plate to a Metal5 strap on the rail
+vdd_x, vdd_y = dec1_plate.left + 5.0, row_a - 1.5
+rect(6, vdd_x - 0.82, vdd_y - 0.82, vdd_x + 0.82, dec1_top.bottom + 1.0)
+stack(vdd_x, vdd_y, 5, 6)
+rect(5, vdd_x - 1.0, rows["vdd1_bottom"] + 0.2, vdd_x + 1.0, vdd_y + 0.31)
+stack(vdd_x, rows["vdd1_bottom"] + 0.5, 1, 5)
+
+# ---------------------------------------------------------------- output network, rows B and C
+row_b = max(dec1_plate.top, res_top) + 3.0
+c2b_plate, c2b_top = cap("XC2B", 0, row_b)
+c2a_plate, c2a_top = cap("XC2A", c2b_plate.right + 2.0, row_b)
+c1_plate, c1_top = cap("XC1", dec2_plate.left, row_b)
+h2_y = c2b_plate.center().y
+rect(5, c2b_plate.right - 0.5, h2_y - 2.5, c2a_plate.left + 0.5, h2_y + 2.5)
+label(5, "h2", c2b_plate.right + 1.0, h2_y)
+rect(5, c1_plate.left + 2.0, dec2_plate.top - 0.5, c1_plate.left + 7.0, c1_plate.bottom + 0.5)
+
+bus_y = max(c2b_plate.top, c2a_plate.top, c1_plate.top) + 4.0
+row_c = bus_y + 4.0
+h3a_plate, h3a_top = cap("XCH3A", 0, row_c)
+h3b_plate, h3b_top = cap("XCH3B", h3a_plate.right + 2.0, row_c)
+h3_y = h3a_plate.center().y
+rect(5, h3a_plate.right - 0.5, h3_y - 2.5, h3b_plate.left + 0.5, h3_y + 2.5)
+label(5, "h3", h3a_plate.right + 1.0, h3_y)
+
+# out: TopMetal1 bus between rows B and C, and a strap down the right edge to XC3
+out_x = max(c3_plate.right, dec2_plate.right, c1_plate.right) + 2.0
+rect(6, 0.78, bus_y - 1.5, out_x + 0.82, bus_y + 1.5)
+label(6, "out", out_x - 10.0, bus_y)
+for plate_top in (c2b_top, c2a_top, c1_top):
+    rect(6, plate_top.left + 2.0, plate_top.top - 1.0, plate_top.right - 2.0, bus_y)
+for plate_top in (h3a_top, h3b_top):
+    rect(6, plate_top.left + 2.0, bus_y, plate_top.right - 2.0, plate_top.bottom + 1.0)
+out_y = c3_plate.center().y
+rect(5, c3_plate.right - 0.5, out_y - 1.5, out_x + 0.31, out_y + 1.5)
+stack(out_x, out_y, 5, 6)
+rect(6, out_x - 0.82, out_y - 0.82, out_x + 0.82, bus_y)
+
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/stadua_core.gds")
