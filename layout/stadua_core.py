@@ -76,7 +76,10 @@ VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 PAD = 0.29
 GRID = 0.005
-TRACK_PITCH = 0.6
+# Wide pitch and narrow tracks keep x1 and x2 light, because the receiver's duty at
+# slow_cold moves by several points for a few fF on either.
+TRACK_PITCH = 1.2
+TRACK_WIDTH = 0.2
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -177,8 +180,9 @@ def mos(name, kind, w, l, fingers, drain, gate, source, x, rows):
     stripes = shapes_of(cell, trans, 1)
     poly = shapes_of(cell, trans, "poly")
 
-    # gate contact beside the channel edge, to the right of the device
-    pad_x, pad_y = box.right + 0.45, edge_y + inward * 0.40
+    # gate contact beside the channel edge, set off to the right so that its drop to the
+    # channel couples little to the drain's
+    pad_x, pad_y = box.right + 1.0, edge_y + inward * 0.40
     for finger in poly:
         rect("poly", finger.left, edge_y, finger.right, edge_y + inward * 0.55)
     rect("poly", poly[0].left, edge_y + inward * 0.25, pad_x + 0.15, edge_y + inward * 0.55)
@@ -215,12 +219,12 @@ def cap(name, x, y):
 def route(net, track_y):
     """Metal3 track over the net's pins, each pin dropped to it on Metal2 or Metal4."""
     xs = [x for x, _, _ in pins[net]]
-    wire(3, min(xs), track_y, max(xs), track_y)
+    wire(3, min(xs), track_y, max(xs), track_y, TRACK_WIDTH)
     for x, y, metal in pins[net]:
-        wire(metal, x, y, x, track_y)
+        wire(metal, x, y, x, track_y, TRACK_WIDTH)
         square(VIAS[min(metal, 3)], x, track_y, 0.19)
-        if metal == 4:
-            square(3, x, track_y, PAD)
+        square(3, x, track_y, PAD)
+        square(metal, x, track_y, PAD)
     return min(xs), max(xs)
 
 
@@ -332,21 +336,28 @@ strip_top = max(cin_plate.top, cdc_plate.top, vdd1_top + 2.0)
 
 # ---------------------------------------------------------------- receiver resistors
 row_a = strip_top + 3.0
-res_x, res_top = row_x0, row_a
+# Ends of one net are joined on Metal2 and dropped to the channel once, on Metal4.
+res_y = vdd1_top + 2.0
+res_x, res_top, ends = row_x0, res_y, {}
 for name, first, second, w, length, segments in RESISTORS:
     if segments % 2:
         raise SystemExit(f"{name} needs an even number of segments to end on one side")
-    place("rhigh", {"w": w, "l": length, "NumberOfSegments": str(segments)}, res_x + 0.2, row_a + 0.61)
-    ends = ((first, res_x + 0.45), (second, res_x + 0.45 + 2.0 * (segments - 1)))
-    for net, end_x in ends:
-        end_y = row_a + 0.61 - 0.28
-        if net == "vdd1":
-            rect(1, end_x - 0.23, vdd1_top - 0.1, end_x + 0.23, end_y)
-        else:
-            stack(end_x, end_y, 1, 4)
-            pin(net, end_x, end_y, 4)
+    place("rhigh", {"w": w, "l": length, "NumberOfSegments": str(segments)}, res_x + 0.2, res_y + 0.61)
+    ends.setdefault(first, []).append(res_x + 0.45)
+    ends.setdefault(second, []).append(res_x + 0.45 + 2.0 * (segments - 1))
     res_x += 2.0 * segments + 1.0
-    res_top = max(res_top, row_a + 1.22 + float(length[:-1]))
+    res_top = max(res_top, res_y + 1.22 + float(length[:-1]))
+end_y = res_y + 0.61 - 0.28
+for net, xs in ends.items():
+    if net == "vdd1":
+        for end_x in xs:
+            rect(1, end_x - 0.23, vdd1_top - 0.1, end_x + 0.23, end_y)
+        continue
+    for end_x in xs:
+        stack(end_x, end_y, 1, 2)
+    wire(2, xs[0], end_y, xs[-1], end_y)
+    stack(xs[-1], end_y, 2, 4)
+    pin(net, xs[-1], end_y, 4)
 
 # input capacitor's bottom plate to the inp track
 inp_y = track0 + TRACKS["inp"] * TRACK_PITCH
