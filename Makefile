@@ -1,10 +1,13 @@
 # Stadua build, simulation and tests
 
 SIGNOFF ?= signoff
+# Python with the klayout module, for the layout and its picture
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/layout/stadua_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := cw tx startup nocarrier rx_loop network blocks
 
-.PHONY: all sim test crossings clean
+.PHONY: all sim layout picture test crossings clean
 
 all: sim
 
@@ -14,8 +17,21 @@ sim:
 		$(SIGNOFF) sim signoff/stadua.toml $$bench --corner typical --samples 0 --out build/signoff/sim.$$bench || exit 1; \
 	done
 
+# drawn core, never committed
+layout: $(GDS)
+
+$(GDS): layout/stadua_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/stadua_core.py $@
+
+# picture of the core for the docs, committed
+picture: doc/stadua_core_layout.png
+
+doc/stadua_core_layout.png: $(GDS) layout/plot.py
+	$(PYTHON) layout/plot.py $(GDS) $@
+
 # measurement tests, then every configuration, then what is still open
-test:
+test: layout
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
