@@ -14,9 +14,10 @@ view.max_hier()
 view.set_config("no-stipple", "true")
 view.set_config("text-visible", "false")
 view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 if len(sys.argv) > 6:
     import klayout.db as db
     view.zoom_box(db.DBox(*(float(v) for v in sys.argv[3:7])))
 else:
     view.zoom_fit()
-view.save_image(png, 900, 900)
+view.save_image(png, 1000, 1000)

@@ -12,16 +12,19 @@ RECEIVER = [
     ("MFOOT", "nmos", "2u", "0.13u", 1, "foot", "en", "vss"),
     ("MN", "nmos", "2u", "0.5u", 1, "x1", "inp", "foot"),
     ("MP", "pmos", "16u", "0.26u", 4, "x1", "inp", "vdd1"),
+    ("MCLAMP", "pmos", "0.5u", "0.13u", 1, "x1", "en", "vdd1"),
     ("MN2", "nmos", "0.4u", "0.5u", 1, "x2", "x1", "vss"),
     ("MP2", "pmos", "3u", "0.13u", 1, "x2", "x1", "vdd1"),
-    ("MCLAMP", "pmos", "0.5u", "0.13u", 1, "x1", "en", "vdd1"),
     ("MN3", "nmos", "0.7u", "0.13u", 1, "rx_out", "x2", "vss"),
     ("MP3", "pmos", "2u", "0.26u", 1, "rx_out", "x2", "vdd1"),
 ]
 
 # receiver resistors: name, first end, second end, w, segment length, segments
+# The kit's rhigh model puts half of each segment's body capacitance on its ends. Short
+# segments in XRFB spread that load along the resistor, as in silicon, instead of lumping
+# a quarter of it on x1.
 RESISTORS = [
-    ("XRFB", "x1", "inp", "0.5u", "50u", 2),
+    ("XRFB", "x1", "inp", "0.5u", "10u", 10),
     ("XRPU", "inp", "vdd1", "0.5u", "50u", 16),
 ]
 
