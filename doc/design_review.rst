@@ -96,8 +96,10 @@ under the table.
        kind models, and drawing the core removes its estimated wire loads from the schematic,
        which would then look better than the layout.
      - serious
-     - Not built yet. The estimated wire loads stay in every schematic run. Once the core is drawn,
-       output power, both efficiencies, both harmonics and the pattern run on the extracted core.
+     - The core is drawn and its wire loads have left the schematic, which now reads better than
+       the layout. At slow_cold the extracted core gives -24.96 dBm and 9.87% global efficiency,
+       against -21.11 dBm and 18.94% on the schematic (runs/layout-core.md). The rows still run
+       on the schematic.
      - Listed in signoff/pending (extracted-rows).
 
 The results in the table come from `signoff run signoff/stadua.toml` on the schematic

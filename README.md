@@ -28,7 +28,7 @@ The receiver is a self-biased, AC-coupled inverter that squares the -10 dBm carr
 
 ## Results
 
-All figures below come from the schematic (circuits/, with estimated wire loads and pad loads), from one `signoff run signoff/stadua.toml` whose figures are kept in runs/schematic-corners.md. The core is not drawn yet, so no figure comes from an extracted layout, and the behavioural model is not built yet.
+All figures below come from the schematic (circuits/, with pad loads and the estimated wire loads that it held before the core was drawn), from one `signoff run signoff/stadua.toml` whose figures are kept in runs/schematic-corners.md. The figures of the drawn core are under Layout below. The behavioural model is not built yet.
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -56,7 +56,33 @@ Global efficiency over five fixed-seed mismatch samples at typical is 18.62 to 1
 
 VDD1 power at typical is 33 uW, 4 uW over the plan's budget of 29 uW, because the receiver had to be sized for slow_cold. Output power sits 0.38 dB inside the row at slow_cold and 0.24 dB at fast_hot (runs/stage-corners.md).
 
-Open items are listed in signoff/pending: the Verilog-A model and its row, the drawn core with its extracted rows, the planted faults, the crossing that misses the duty window, and the datasheet.
+Open items are listed in signoff/pending: the Verilog-A model and its row, the whole stage's rows on the extracted core, the planted circuit faults, the crossing that misses the duty window, and the datasheet.
+
+## Layout
+
+![stadua_core as drawn](doc/stadua_core_layout.png)
+
+The core is drawn by layout/stadua_core.py from the kit's PCells (`make layout` writes build/layout/stadua_core.gds, which is never committed). The receiver, OOK gate and driver share one row, with the NMOS devices along the vss rail, the PMOS devices under the vdd1 rail and their nets on Metal3 tracks in between. The receiver's input capacitor is at the left end of the row and its two rhigh resistors sit just above its devices. The driver's stages run in line toward the switch, whose two halves are mirrored in one row inside a ring of substrate ties, with the gate strap fed from both ends. The capacitors of the output network and the VDD1 decoupling fill the rows above, and out is a TopMetal1 bus between the top two rows. The receiver's devices and resistors and every capacitor are tables at the top of the script, so a resized receiver needs an edited table and, for a new net, a track.
+
+Every port is labelled in the top cell, and so are three inner nets that benches probe.
+
+| Net | Label |
+|---|---|
+| vdd1, vss | Metal1 rails of the row |
+| carrier | TopMetal1, top plate of the input capacitor |
+| data, en, drv_in, rx_out | Metal3 tracks |
+| gate | Metal1 gate strap of the switch |
+| drain, trap, out | TopMetal1 |
+| h2, h3 | Metal5, between the bottom plates of the two halves of C_2 and of C_h3 |
+
+signoff/stadua_core.toml judges the drawn core on its own: DRC, LVS, capacitance extraction, the switch gate duty from benches/core.sp on the extracted netlist, and a planted open via on rx_out that LVS must catch. In one run DRC took 10 to 33 s, LVS and extraction about 1 s each, and the bench 54 s for three corners.
+
+| Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Switch gate duty, extracted core (core.duty_pct) | 35 to 45% | 43.15 | 35.34 | 42.69 |
+| Switch gate duty, schematic without wire loads | | 44.62 | 44.34 | 44.18 |
+
+The rows of signoff/stadua.toml still run on the schematic, which no longer holds wire loads. Run on the extracted core, the whole stage misses output power (-24.96 dBm) and global efficiency (9.87%) at slow_cold, because the receiver's duty collapses with a few fF of wiring on x1 and x2 (doc/failures/receiver-inner-node-load.rst, runs/layout-core.md).
 
 ## Set-up
 
@@ -65,7 +91,9 @@ Two commands do all of the set-up on a machine with the tools below.
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole stage at the typical corner |
-| `make test` | runs the measurement tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the core into build/layout/stadua_core.gds |
+| `make test` | draws the core, runs the measurement tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make picture` | redraws doc/stadua_core_layout.png from the layout |
 
 `make crossings` runs the benches at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, and keeps the output under runs/crossings. CI (.ci/run) installs what it needs from Debian and then runs `make test`.
 
@@ -76,7 +104,8 @@ Two commands do all of the set-up on a machine with the tools below.
 | `signoff` | the project's sign-off: it runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 with the kit's OSDI models | simulation |
 | tclsh 8.6 with tcltest | measurements and their tests |
-| IHP SG13G2 kit under $PDK_ROOT | devices and corner models |
+| IHP SG13G2 kit under $PDK_ROOT | devices, corner models and layout PCells |
+| Python with KLayout's module ($PYTHON_EXE) | drawing the core and its picture |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
@@ -85,10 +114,11 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: stadua_rx, stadua_ook, stadua_driver, stadua_switch, stadua_core, stadua_tx and the coil model |
-| benches/ | ngspice testbenches (cw, tx, startup, nocarrier, network), and the command benches rx_loop and blocks |
+| layout/ | the script that draws stadua_core, and the one that draws its picture |
+| benches/ | ngspice testbenches (cw, tx, startup, nocarrier, network, core), and the command benches rx_loop and blocks |
 | meas/ | Tcl measurements run after each bench |
-| tests/ | tests of the measurements (`tclsh tests/all.tcl`) |
-| signoff/ | the configuration, the locked limits and the open items |
+| tests/ | tests of the measurements (`tclsh tests/all.tcl`), and the planted layout fault in tests/faults |
+| signoff/ | the configurations of the stage and of the drawn core, the locked limits and the open items |
 | crossings/ | the configuration of the crossing runs |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the design review table, notes on design failures and the picture of the layout |
 | runs/ | records of design attempts |
