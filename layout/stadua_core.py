@@ -9,14 +9,14 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # receiver devices, left to right: name, kind, w, l, fingers, drain, gate, source
 RECEIVER = [
-    ("MFOOT", "nmos", "2u", "0.13u", 1, "foot", "en", "vss"),
-    ("MN", "nmos", "2u", "0.5u", 1, "x1", "inp", "foot"),
-    ("MP", "pmos", "16u", "0.26u", 4, "x1", "inp", "vdd1"),
-    ("MCLAMP", "pmos", "0.5u", "0.13u", 1, "x1", "en", "vdd1"),
-    ("MN2", "nmos", "0.4u", "0.5u", 1, "x2", "x1", "vss"),
-    ("MP2", "pmos", "3u", "0.13u", 1, "x2", "x1", "vdd1"),
-    ("MN3", "nmos", "0.7u", "0.13u", 1, "rx_out", "x2", "vss"),
-    ("MP3", "pmos", "2u", "0.26u", 1, "rx_out", "x2", "vdd1"),
+    ("XMFOOT", "nmos", "2u", "0.13u", 1, "foot", "en", "vss"),
+    ("XMN", "nmos", "2u", "0.5u", 1, "x1", "inp", "foot"),
+    ("XMP", "pmos", "16u", "0.26u", 4, "x1", "inp", "vdd1"),
+    ("XMCLAMP", "pmos", "0.5u", "0.13u", 1, "x1", "en", "vdd1"),
+    ("XMN2", "nmos", "0.4u", "0.5u", 1, "x2", "x1", "vss"),
+    ("XMP2", "pmos", "3u", "0.13u", 1, "x2", "x1", "vdd1"),
+    ("XMN3", "nmos", "0.7u", "0.13u", 1, "rx_out", "x2", "vss"),
+    ("XMP3", "pmos", "2u", "0.26u", 1, "rx_out", "x2", "vdd1"),
 ]
 
 # receiver resistors: name, first end, second end, w, segment length, segments
@@ -393,12 +393,14 @@ rect(5, dec1_plate.right - 0.5, middle - 2.5, dec2_plate.left + 0.5, middle + 2.
 rect(6, dec1_top.right - 0.5, middle - 2.5, dec2_top.left + 0.5, middle + 2.5)
 
 # vss: Metal5 strap from XCDEC1's plate down to the rail
-vss_x = dec1_plate.left + 1.5
+vss_x, vdd_x = dec1_plate.left + 1.5, dec1_plate.left + 5.0
+if vdd_x + 1.0 > row_x1:
+    raise SystemExit("XCDEC1 has moved past the end of the vdd1 rail")
 rect(5, vss_x - 1.0, 0.2, vss_x + 1.0, dec1_plate.bottom + 1.0)
 stack(vss_x, 0.5, 1, 5)
 
 # vdd1: TopMetal1 tab from XCDEC1's top plate to a Metal5 strap on the rail
-vdd_x, vdd_y = dec1_plate.left + 5.0, row_a - 1.5
+vdd_y = row_a - 1.5
 rect(6, vdd_x - 0.82, vdd_y - 0.82, vdd_x + 0.82, dec1_top.bottom + 1.0)
 stack(vdd_x, vdd_y, 5, 6)
 rect(5, vdd_x - 1.0, rows["vdd1_bottom"] + 0.2, vdd_x + 1.0, vdd_y + 0.31)
