@@ -212,7 +212,7 @@ proc blocks::measure {path vdd vdd2} {
     # the shared vdd1 now feeds only the decoupling and pad capacitors
     dict set figures p_vdd1_uw [expr {1e6 * $total}]
     dict set figures p_vdd2_uw [expr {1e6 * [efficiency::supply_power $run vdd2 $vdd2 $window]}]
-    dict set figures pout_dbm [dict get [efficiency::load_spectrum $run out $carrier $window] dbm]
+    dict set figures pout_dbm [efficiency::carrier_dbm $run out $carrier $window]
     return $figures
 }
 

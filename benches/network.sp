@@ -28,7 +28,7 @@ Vsense xtx.drain inject 0
 .save v(xtx.drain) v(out) i(vsense)
 .control
 set filetype=ascii
-ac lin 3 315e6 945e6
+ac lin 10 315e6 3150e6
 write network.raw
 .endc
 .end

@@ -25,8 +25,8 @@ proc cw::measure {path vdd vdd2} {
     # output, and whether it has settled
     set spectrum [efficiency::load_spectrum $run out $carrier $window]
     set t_half [expr {$t_start + 0.5 * ($t_end - $t_start)}]
-    set early [dict get [efficiency::load_spectrum $run out $carrier [list $t_start $t_half]] dbm]
-    set late [dict get [efficiency::load_spectrum $run out $carrier [list $t_half $t_end]] dbm]
+    set early [efficiency::carrier_dbm $run out $carrier [list $t_start $t_half]]
+    set late [efficiency::carrier_dbm $run out $carrier [list $t_half $t_end]]
     if {abs($late - $early) > $settled_db} {
         efficiency::fail "output has not settled: [format %.3f $early] dBm, then [format %.3f $late] dBm"
     }
@@ -53,6 +53,8 @@ proc cw::measure {path vdd vdd2} {
         pout_dbm [dict get $spectrum dbm] \
         h2_dbc [dict get $spectrum h2_dbc] \
         h3_dbc [dict get $spectrum h3_dbc] \
+        h4_10_dbc [dict get $spectrum h4_10_dbc] \
+        h4_10_harmonic [dict get $spectrum h4_10_harmonic] \
         de_pct $drain_efficiency \
         ge_pct $global_efficiency \
         p_on_uw [expr {1e6 * ($vdd1_power + $vdd2_power)}] \

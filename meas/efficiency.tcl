@@ -50,21 +50,48 @@ proc efficiency::supply_power {run node expected window} {
     return $power
 }
 
-# Fundamental and harmonic amplitudes of the load voltage, as power and dBc
+# Power of the carrier alone at the load, in dBm
+proc efficiency::carrier_dbm {run node frequency window} {
+    set amplitude [load_amplitudes $run $node $frequency 1 $window]
+    return [expr {10.0 * log10([carrier_power $amplitude] / 1e-3)}]
+}
+
+# Carrier power at the load and each harmonic up to the 10th in dBc, with the
+# largest of the 4th to the 10th and its number
 proc efficiency::load_spectrum {run node frequency window} {
-    variable load_ohm
+    set amplitudes [load_amplitudes $run $node $frequency 10 $window]
+    set first [lindex $amplitudes 0]
+    set power [carrier_power $first]
+    set spectrum [dict create power $power dbm [expr {10.0 * log10($power / 1e-3)}]]
+
+    set upper_dbc {}
+    set upper_harmonic {}
+    for {set harmonic 2} {$harmonic <= 10} {incr harmonic} {
+        set level [expr {20.0 * log10(max([lindex $amplitudes $harmonic-1], 1e-30) / $first)}]
+        dict set spectrum h${harmonic}_dbc $level
+        if {$harmonic >= 4 && ($upper_dbc eq {} || $level > $upper_dbc)} {
+            set upper_dbc $level
+            set upper_harmonic $harmonic
+        }
+    }
+    dict set spectrum h4_10_dbc $upper_dbc
+    dict set spectrum h4_10_harmonic $upper_harmonic
+    return $spectrum
+}
+
+proc efficiency::load_amplitudes {run node frequency count window} {
     set time [rawfile::time $run]
     set voltage [rawfile::vector $run "v($node)"]
-    lassign [waveform::harmonics $time $voltage $frequency 3 $window] first second third
-    if {$first <= 0} {
+    set amplitudes [waveform::harmonics $time $voltage $frequency $count $window]
+    if {[lindex $amplitudes 0] <= 0} {
         fail "no carrier at $node"
     }
-    set power [expr {$first * $first / (2.0 * $load_ohm)}]
-    return [dict create \
-        power $power \
-        dbm [expr {10.0 * log10($power / 1e-3)}] \
-        h2_dbc [expr {20.0 * log10(max($second, 1e-30) / $first)}] \
-        h3_dbc [expr {20.0 * log10(max($third, 1e-30) / $first)}]]
+    return $amplitudes
+}
+
+proc efficiency::carrier_power {amplitude} {
+    variable load_ohm
+    return [expr {$amplitude * $amplitude / (2.0 * $load_ohm)}]
 }
 
 # Drain and global efficiency in percent, each bounded to (0, 100] and global below drain

@@ -7,16 +7,18 @@ source [file join $here report.tcl]
 
 namespace eval network {
     variable carrier 315e6
+    variable highest 10
     # relative tolerance on the analysis frequencies
     variable frequency_tolerance 1e-6
 }
 
-# Index of each harmonic 1..3 in the frequency vector
+# Index of each harmonic 1..highest in the frequency vector
 proc network::harmonic_points {frequency} {
     variable carrier
+    variable highest
     variable frequency_tolerance
     set points {}
-    foreach harmonic {1 2 3} {
+    for {set harmonic 1} {$harmonic <= $highest} {incr harmonic} {
         set wanted [expr {$harmonic * $carrier}]
         set found -1
         set index 0
@@ -63,14 +65,27 @@ proc network::measure {path} {
         lappend impedance $drain_impedance
         lappend transfer [complex::magnitude [complex::divide [lindex $out $point] $injected]]
     }
-    lassign $transfer first second third
+    set first [lindex $transfer 0]
     if {$first <= 0} {
         efficiency::fail "no transfer to the load at the carrier"
     }
-    foreach value [list $second $third] {
+    set relative {}
+    foreach value [lrange $transfer 1 end] {
         if {$value <= 0} {
             efficiency::fail "a harmonic transfer of zero has no level in dB"
         }
+        lappend relative [expr {20.0 * log10($value / $first)}]
+    }
+
+    # largest transfer from the 4th harmonic up
+    set upper_db {}
+    set harmonic 4
+    foreach level [lrange $relative 2 end] {
+        if {$upper_db eq {} || $level > $upper_db} {
+            set upper_db $level
+            set upper_harmonic $harmonic
+        }
+        incr harmonic
     }
 
     return [dict create \
@@ -78,8 +93,10 @@ proc network::measure {path} {
         z_f0_deg [complex::phase_deg [lindex $impedance 0]] \
         z_2f0_ohm [complex::magnitude [lindex $impedance 1]] \
         z_3f0_ohm [complex::magnitude [lindex $impedance 2]] \
-        h2_rel_db [expr {20.0 * log10($second / $first)}] \
-        h3_rel_db [expr {20.0 * log10($third / $first)}]]
+        h2_rel_db [lindex $relative 0] \
+        h3_rel_db [lindex $relative 1] \
+        h4_10_rel_db $upper_db \
+        h4_10_harmonic $upper_harmonic]
 }
 
 if {[report::is_main]} {

@@ -51,7 +51,7 @@ proc tx::bit_powers {run vdd} {
         }
         set window [waveform::centred_periods $time $carrier $periods $middle]
         lappend windows $window
-        lappend powers [dict get [efficiency::load_spectrum $run out $carrier $window] dbm]
+        lappend powers [efficiency::carrier_dbm $run out $carrier $window]
     }
     return [list $powers $windows]
 }

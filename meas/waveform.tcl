@@ -1,6 +1,9 @@
 # Whole-period measurements on piecewise-linear transient waveforms
 
-namespace eval waveform {}
+namespace eval waveform {
+    # least points a period of the highest harmonic asked for
+    variable points_per_period 10
+}
 
 proc waveform::fail {message} {
     return -code error -errorcode {WAVEFORM} $message
@@ -80,12 +83,24 @@ proc waveform::mean {time values window} {
 # Amplitudes of harmonics 1..count of frequency f over the window, which must
 # hold whole periods. Each linear segment is integrated against exp(-jwt) exactly.
 proc waveform::harmonics {time values frequency count window} {
+    variable points_per_period
     lassign $window t_start t_end
     set periods [expr {($t_end - $t_start) * $frequency}]
     if {abs($periods - round($periods)) > 1e-6 || round($periods) < 1} {
         fail "window holds $periods periods, not a whole number"
     }
     lassign [clip $time $values $window] clipped_time clipped_values
+
+    # The segments are straight, so a coarse step rounds off the highest harmonic
+    # (about 3% low at 10 points a period) and the figure would read too good.
+    set longest_step 0.0
+    foreach t_a [lrange $clipped_time 0 end-1] t_b [lrange $clipped_time 1 end] {
+        set longest_step [expr {max($longest_step, $t_b - $t_a)}]
+    }
+    set shortest_period [expr {1.0 / ($count * $frequency)}]
+    if {$longest_step * $points_per_period > $shortest_period * (1 + 1e-9)} {
+        fail "a step of [format %.3g $longest_step] s is too long for harmonic $count, which needs $points_per_period points a period"
+    }
     set pi 3.14159265358979323846
     set amplitudes {}
     for {set k 1} {$k <= $count} {incr k} {

@@ -23,6 +23,35 @@ test harmonics-3 {doubled 2nd harmonic reads 6 dB higher} -body {
     dict create h2_dbc [dict get $spectrum h2_dbc]
 } -match near -result {h2_dbc -13.98 0.05}
 
+# harmonics above the third
+proc upper_spectrum {{replacements {}}} {
+    set run [rawfile::read [run_deck upper_harmonics $replacements]]
+    efficiency::load_spectrum $run out 315e6 [waveform::last_periods [rawfile::time $run] 315e6 16]
+}
+
+test upper-1 {4th to 10th of a known sum of sines, the 5th largest} -body {
+    upper_spectrum
+} -match near -result {
+    dbm -10.0 0.01 h4_dbc -41.0 0.02 h5_dbc -33.0 0.02 h6_dbc -45.0 0.02 h7_dbc -37.0 0.02
+    h8_dbc -49.0 0.02 h9_dbc -39.0 0.02 h10_dbc -43.0 0.02 h4_10_dbc -33.0 0.02 h4_10_harmonic 5 0
+}
+
+test upper-2 {largest picked as the 4th and as the 10th} -body {
+    set first [upper_spectrum {h4=0.891m h4=3.1623m}]
+    set last [upper_spectrum {h10=0.708m h10=3.1623m}]
+    list [dict get $first h4_10_harmonic] [format %.1f [dict get $first h4_10_dbc]] \
+        [dict get $last h4_10_harmonic] [format %.1f [dict get $last h4_10_dbc]]
+} -result {4 -30.0 10 -30.0}
+
+# Straight segments at the benches' 20 ps step read the 10th about 0.11 dB low (sinc squared).
+test upper-3 {at a 20 ps step the 10th reads 0.11 dB low} -body {
+    upper_spectrum {{tran 5p 100n 20n 5p} {tran 20p 100n 20n 20p}}
+} -match near -result {h5_dbc -33.03 0.02 h10_dbc -43.11 0.02}
+
+test upper-4 {a 40 ps step is too coarse for the 10th} -body {
+    upper_spectrum {{tran 5p 100n 20n 5p} {tran 40p 100n 20n 40p}}
+} -returnCodes error -match glob -result {*too long for harmonic 10*}
+
 # cw figures on stage-like supplies
 test cw-1 {output power, efficiencies, supply power, duty and drain at turn-on} -body {
     cw::measure [run_deck supplies] 0.8 0.25

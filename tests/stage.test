@@ -124,21 +124,25 @@ bias_mv = 450}
 proc network_expected {shunt} {
     global pi
     set figures {}
-    foreach harmonic {1 2 3} {
+    for {set harmonic 1} {$harmonic <= 10} {incr harmonic} {
         set omega [expr {2 * $pi * 315e6 * $harmonic}]
         set susceptance [expr {$shunt eq "capacitor" ? $omega * 2e-12 : -1.0 / ($omega * 30e-9)}]
         set impedance [complex::divide {1 0} [list [expr {1.0 / 80}] $susceptance]]
         lappend magnitudes [expr {hypot([lindex $impedance 0], [lindex $impedance 1])}]
         lappend phases [expr {atan2([lindex $impedance 1], [lindex $impedance 0]) * 180 / $pi}]
     }
-    lassign $magnitudes first second third
+    # the capacitor's transfer falls with frequency and the inductor's rises
+    set upper [expr {$shunt eq "capacitor" ? 4 : 10}]
+    set first [lindex $magnitudes 0]
     return [list \
         z_f0_ohm $first [expr {1e-3 * $first}] \
         z_f0_deg [lindex $phases 0] 0.05 \
-        z_2f0_ohm $second [expr {1e-3 * $second}] \
-        z_3f0_ohm $third [expr {1e-3 * $third}] \
-        h2_rel_db [expr {20 * log10($second / $first)}] 0.01 \
-        h3_rel_db [expr {20 * log10($third / $first)}] 0.01]
+        z_2f0_ohm [lindex $magnitudes 1] [expr {1e-3 * [lindex $magnitudes 1]}] \
+        z_3f0_ohm [lindex $magnitudes 2] [expr {1e-3 * [lindex $magnitudes 2]}] \
+        h2_rel_db [expr {20 * log10([lindex $magnitudes 1] / $first)}] 0.01 \
+        h3_rel_db [expr {20 * log10([lindex $magnitudes 2] / $first)}] 0.01 \
+        h4_10_rel_db [expr {20 * log10([lindex $magnitudes $upper-1] / $first)}] 0.01 \
+        h4_10_harmonic $upper 0]
 }
 
 test network-1 {capacitive drain, phase below zero} -body {
@@ -158,8 +162,12 @@ test network-4 {a transient raw file} -body {
 } -returnCodes error -match glob -result {*is not the output of an AC analysis}
 
 test network-5 {sweep without a point at 630 MHz} -body {
-    network::measure [run_deck drain_network {{ac lin 3} {ac lin 4}}]
+    network::measure [run_deck drain_network {{ac lin 10} {ac lin 11}}]
 } -returnCodes error -result {the analysis holds no point at 630.0 MHz}
+
+test network-9 {sweep that stops at the 3rd harmonic} -body {
+    network::measure [run_deck drain_network {{ac lin 10 315e6 3150e6} {ac lin 3 315e6 945e6}}]
+} -returnCodes error -result {the analysis holds no point at 1260.0 MHz}
 
 test network-6 {test current source left at zero} -body {
     network::measure [run_deck drain_network {{dc 0 ac 1} {dc 0 ac 0}}]

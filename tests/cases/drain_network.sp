@@ -13,7 +13,7 @@ Vsense xtx.drain inject 0
 
 .control
 set filetype=ascii
-ac lin 3 315e6 945e6
+ac lin 10 315e6 3150e6
 write drain_network.raw v(xtx.drain) v(out) i(vsense)
 .endc
 .end
