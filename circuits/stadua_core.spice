@@ -7,24 +7,31 @@ XOOK vdd1 vss rx_out data en drv_in stadua_ook
 XDRV vdd1 vss drv_in gate stadua_driver
 XSW gate drain vss stadua_switch
 
-* L-section series arm, 1.14 pF, with L_ch as the shunt arm
-XCDC drain trap cap_cmim w=27.52u l=27.52u
+* high-pass section, series arm, 0.62 pF
+XCDC drain trap cap_cmim w=20.26u l=20.26u
 
-* third-harmonic trap, 0.71 pF across 40 nH
-XC3 trap out cap_cmim w=21.7u l=21.7u
+* trap across 53 nH, 0.32 pF
+* Tuned near 1.2 GHz, between the 3rd and 5th harmonics, where it keeps the 4th out of the load.
+XC3 trap out cap_cmim w=14.47u l=14.47u
 
-* fundamental tank, 2.7 pF
-* We leave the tank about 1.8 pF heavy of resonance with 13 nH and the shorts. The low
-* capacitor corner then pulls it back into tune, which offsets part of the power lost in C_dc.
-XC1 out vss cap_cmim w=42.4u l=42.4u
+* trap node to ground, 0.27 pF
+* Together with C_dc it holds the drain low at 2f0 and high at 3f0 at both capacitor corners.
+* Without it the 3f0 impedance falls to about 0.6 kohm with low capacitance.
+XCT trap vss cap_cmim w=13.44u l=13.44u
 
-* 630 MHz short, 8.0 pF with 8 nH
-XC2A out h2 cap_cmim w=51.59u l=51.59u
-XC2B out h2 cap_cmim w=51.59u l=51.59u
+* tap at out, 2.06 pF
+* out is a tap at about 240 ohm, and L_4 off chip steps it down to the 50 ohm port. A rise of
+* every MIM capacitance lowers the drain resistance through C_dc and raises it through the
+* capacitance at out by about as much, so the match holds its tuning at both corners.
+XC1 out vss cap_cmim w=37.04u l=37.04u
 
-* 945 MHz short, 7.1 pF with 4 nH
-XCH3A out h3 cap_cmim w=48.6u l=48.6u
-XCH3B out h3 cap_cmim w=48.6u l=48.6u
+* 630 MHz short, 3.09 pF with 20 nH
+XC2A out h2 cap_cmim w=32.02u l=32.02u
+XC2B out h2 cap_cmim w=32.02u l=32.02u
+
+* 945 MHz short, 1.38 pF with 21.5 nH
+XCH3A out h3 cap_cmim w=21.39u l=21.39u
+XCH3B out h3 cap_cmim w=21.39u l=21.39u
 
 * VDD1 decoupling, 6.0 pF
 XCDEC1 vdd1 vss cap_cmim w=44.67u l=44.67u

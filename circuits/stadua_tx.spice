@@ -2,16 +2,19 @@
 
 .subckt stadua_tx vdd1 vdd2 vss carrier data en out
 
-XCORE vdd1 vss carrier data en drain trap out h2 h3 stadua_core
+XCORE vdd1 vss carrier data en drain trap tank h2 h3 stadua_core
 
 * off-chip coils
-* L_ch is kept low because it must also resonate about 0.1 pF of switch, strap and pad on the
-* drain. At 205 nH the drain lags and the switch turns on with it near 0.5 V at fast_hot.
-XLCH drain vdd2 coil l=190n
-XL3 trap out coil l=40n
-XL1 out vss coil l=13n
-XL2 h2 vss coil l=8n
-XLH3 h3 vss coil l=4n
+* L_ch also resonates about 0.1 pF of switch, strap and pad on the drain. At 300 nH the drain
+* is 16 to 22 degrees inductive at f0, so it has swung low before the switch turns on.
+XLCH drain vdd2 coil l=300n
+XL3 trap tank coil l=53n
+XL1 tank vss coil l=59n
+XL2 h2 vss coil l=20n
+XLH3 h3 vss coil l=21.5n
+
+* low-pass section from the core's out pad (tank) to the 50 ohm port
+XL4 tank out coil l=51n
 
 * pad loads
 XPVDD1 vdd1 vss cparasitic c=50f
@@ -20,7 +23,7 @@ XPDATA data vss cparasitic c=50f
 XPEN en vss cparasitic c=50f
 XPDRAIN drain vss cparasitic c=50f
 XPTRAP trap vss cparasitic c=50f
-XPOUT out vss cparasitic c=50f
+XPOUT tank vss cparasitic c=50f
 XPH2 h2 vss cparasitic c=50f
 XPH3 h3 vss cparasitic c=50f
 

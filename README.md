@@ -16,45 +16,50 @@ Stadua is the 315 MHz OOK transmitter output stage of a body-area sensor radio o
  |                                                        drain -------+-- L_ch -- VDD2
  |                                                         C_dc        |
  |                                                        trap --------+-- L_3 --+
- |                                                         C_3         |         |
+ |                                                    C_3, C_t to vss  |         |
  |                                                        out ---------+---------+-- L_1 -- ground
- |                                                         C_1         |         +-- 50 ohm load
+ |                                                         C_1         |         +-- L_4 -- 50 ohm port
  |                                  out -- C_2 -- h2 ------------------+-- L_2 -- ground
  |                                  out -- C_h3 - h3 ------------------+-- L_h3 - ground
  +---------------------------------------------------------------------+
 ```
 
-The receiver is a self-biased, AC-coupled inverter that squares the -10 dBm carrier. The OOK gate passes it to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter chain drives the NMOS switch with a duty cycle of 35 to 45%. The choke L_ch and the DC block C_dc form a high-pass L-section that steps the 50 ohm load up to about 2.5 kohm at the drain. The trap L_3 C_3 opens the drain at the third harmonic, and two series-resonant shorts at out (630 and 945 MHz) keep the harmonics out of the load. The coils are off-chip lumped models with a Q of 15.
+The receiver is a self-biased, AC-coupled inverter that squares the -10 dBm carrier. The OOK gate passes it to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter chain drives the NMOS switch with a duty cycle of 35 to 45%. The output network steps the 50 ohm port up to about 1.9 kohm at the drain in two sections. The choke L_ch and the DC block C_dc form a high-pass section from the drain down to a tap at the core's out pad, at about 240 ohm, and L_4 with the capacitance at the tap forms a low-pass section from the tap down to the port. The sections have a Q of about 2.6 and 1.8. The two shorts at the tap (630 and 945 MHz) keep H2 and H3 out of the load, and the trap L_3 C_3, tuned near 1.2 GHz, and L_4 keep out the harmonics above. The coils are off-chip lumped models with a Q of 15.
 
 ## Results
 
-All figures below come from the schematic (circuits/, with estimated wire loads and pad loads), from one `signoff run signoff/stadua.toml` whose figures are kept in runs/schematic-corners.md. The core is not drawn yet, so no figure comes from an extracted layout, and the behavioural model is not built yet.
+All figures below come from the schematic (circuits/, with estimated wire loads and pad loads). The core is not drawn yet, so no figure comes from an extracted layout, and the behavioural model is not built yet. After the output network was retuned, the benches that it touches were rerun one corner at a time with `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0` (runs/output-network.md). The nocarrier and rx_loop rows, which do not depend on the network, and the mismatch samples are from the last `signoff run signoff/stadua.toml`, made before the retuning (runs/schematic-corners.md). No whole `signoff run` has been made since.
 
-| Figure | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Output power (cw.pout_dbm) | -22 to -18 dBm | -19.27 | -21.62 | -18.24 |
-| Drain efficiency (cw.de_pct) | at least 30% | 38.9 | 40.0 | 32.0 |
-| Global efficiency (cw.ge_pct) | at least 10% (18% stretch at typical) | 18.7 | 16.6 | 14.7 |
-| 2nd harmonic (cw.h2_dbc) | at most -30 dBc | -53.0 | -44.2 | -39.5 |
-| 3rd harmonic (cw.h3_dbc) | at most -30 dBc | -75.2 | -60.8 | -53.1 |
-| Supply power while on (cw.p_on_uw) | at most 150 uW at typical | 63.4 | 41.4 | 101.9 |
-| VDD1 power (cw.p_vdd1_uw) | | 32.9 | 24.2 | 55.1 |
-| VDD2 power (cw.p_vdd2_uw) | | 30.4 | 17.2 | 46.8 |
-| Switch gate duty at VDD1/2 (cw.duty_pct) | 35 to 45% | 44.6 | 43.5 | 43.6 |
-| Drain voltage at switch turn-on (cw.drain_on_mv) | | 361 mV | 196 mV | 443 mV |
-| 1-0-1 pattern (tx.bits_ok) | 3 bits | 3 | 3 | 3 |
-| On/off carrier ratio (tx.on_off_db) | at least 40 dB | 174 | 153 | 210 |
-| VDD2 current in the off bit (tx.idd2_off_pct) | at most 1% of the on bit | 0.0003 | 0.0000009 | 0.014 |
-| Receiver start-up (startup.ready_ns) | at most 2000 ns | 210 | 235 | 162 |
-| Peak VDD2 current after enable (startup.peak_idd2_ua) | at most 1500 uA | 953 | 741 | 1092 |
-| VDD2 current without carrier (nocarrier.idd2_ua) | at most 1 uA | 0.0004 | 0.0000006 | 0.025 |
-| Bias loop phase margin (rx_loop.phase_margin_deg) | at least 60 deg | 82.1 | 77.4 | 86.0 |
-| Network, load transfer at 2f0 against f0 (network.h2_rel_db) | at most -30 dB | -44.5 | -37.2 | -31.7 |
-| Network, load transfer at 3f0 against f0 (network.h3_rel_db) | at most -30 dB | -53.9 | -38.0 | -39.0 |
+| Figure | Limit | typical | slow_cold | slow_cold_high_cap | fast_hot | fast_hot_low_cap |
+|---|---|---|---|---|---|---|
+| Output power (cw.pout_dbm) | -22 to -18 dBm | -18.93 | -20.62 | -20.79 | -18.93 | -19.48 |
+| Drain efficiency (cw.de_pct) | at least 30% | 48.4 | 46.5 | 46.7 | 40.9 | 48.3 |
+| Global efficiency (cw.ge_pct) | at least 10% (18% stretch at typical) | 21.6 | 20.3 | 19.4 | 14.9 | 14.7 |
+| 2nd harmonic (cw.h2_dbc) | at most -30 dBc | -51.4 | -41.0 | -41.6 | -41.1 | -41.7 |
+| 3rd harmonic (cw.h3_dbc) | at most -30 dBc | -47.0 | -58.5 | -48.8 | -41.7 | -54.1 |
+| Largest of 4th to 10th harmonic (cw.h4_10_dbc) | at most -30 dBc | -48.2 | -51.8 | -44.5 | -43.8 | -43.5 |
+| Supply power while on (cw.p_on_uw) | at most 150 uW at typical | 59.2 | 42.8 | 43.1 | 86.0 | 76.8 |
+| VDD1 power (cw.p_vdd1_uw) | | 32.7 | 24.1 | 25.2 | 54.8 | 53.5 |
+| VDD2 power (cw.p_vdd2_uw) | | 26.5 | 18.7 | 17.9 | 31.3 | 23.3 |
+| Switch gate duty at VDD1/2 (cw.duty_pct) | 35 to 45% | 44.5 | 43.4 | 45.6 | 43.6 | 43.6 |
+| Drain voltage at switch turn-on (cw.drain_on_mv) | | 255 mV | 110 mV | 228 mV | 340 mV | 196 mV |
+| 1-0-1 pattern (tx.bits_ok) | 3 bits | 3 | 3 | not run | 3 | not run |
+| On/off carrier ratio (tx.on_off_db) | at least 40 dB | 174 | 154 | not run | 189 | not run |
+| VDD2 current in the off bit (tx.idd2_off_pct) | at most 1% of the on bit | 0.0003 | 0.0000008 | not run | 0.021 | not run |
+| Receiver start-up (startup.ready_ns) | at most 2000 ns | 210 | 238 | 279 | 162 | 133 |
+| Peak VDD2 current after enable (startup.peak_idd2_ua) | at most 1500 uA | 631 | 538 | 505 | 690 | 639 |
+| VDD2 current without carrier (nocarrier.idd2_ua) | at most 1 uA | 0.0004 | 0.0000006 | not run | 0.025 | not run |
+| Bias loop phase margin (rx_loop.phase_margin_deg) | at least 60 deg | 82.1 | 77.4 | not run | 86.0 | not run |
+| Drain impedance at f0 (network.z_f0_ohm, z_f0_deg) | | 1702 ohm, +19.1 deg | 1869 ohm, +21.9 deg | 1893 ohm, +16.0 deg | 1894 ohm, +16.1 deg | 1868 ohm, +21.9 deg |
+| Network, load transfer at 2f0 against f0 (network.h2_rel_db) | at most -30 dB | -45.8 | -35.8 | -37.4 | -37.3 | -35.8 |
+| Network, load transfer at 3f0 against f0 (network.h3_rel_db) | at most -30 dB | -37.2 | -37.6 | -37.5 | -37.5 | -37.6 |
+| Network, largest load transfer from 4f0 to 10f0 (network.h4_10_rel_db) | | -37.5 | -34.5 | -35.0 | -34.9 | -34.5 |
 
-Global efficiency over five fixed-seed mismatch samples at typical is 18.62 to 18.69% (same run). The split of VDD1 power between the blocks comes from the blocks bench, which feeds each block from its own source (`signoff sim signoff/stadua.toml blocks` at each corner, kept in runs/schematic-corners.md): at typical the receiver takes 15.0 uW and the driver with the switch gate 18.0 uW, and at fast_hot 30.6 and 24.4 uW. The OOK gate takes well under 1 nW.
+Before the retuning, global efficiency over five fixed-seed mismatch samples at typical was 18.62 to 18.69%. The split of VDD1 power between the blocks comes from the blocks bench, which feeds each block from its own source (`signoff sim signoff/stadua.toml blocks --corner typical --samples 0`): at typical the receiver takes 15.0 uW and the driver with the switch gate 17.8 uW. At fast_hot they took 30.6 and 24.4 uW before the retuning (runs/schematic-corners.md). The OOK gate takes well under 1 nW.
 
-VDD1 power at typical is 33 uW, 4 uW over the plan's budget of 29 uW, because the receiver had to be sized for slow_cold. Output power sits 0.38 dB inside the row at slow_cold and 0.24 dB at fast_hot (runs/stage-corners.md).
+The MIM corner now moves output power by about 0.3 dB and the drain phase by about 6 degrees, and the drain stays 16 to 22 degrees inductive at f0. Output power spans -20.79 to -18.93 dBm, 1.2 dB inside the row at the bottom and 0.9 dB at the top. With a gate duty of 40%, which the receiver is being redesigned for, the same network gives -21.29 to -19.03 dBm and a drain efficiency of 43.8 to 50.7% (runs/output-network.md). The gate duty row of our own misses at slow_cold_high_cap (45.6%), as it did before the retuning, because of the receiver.
+
+VDD1 power at typical is 33 uW, 4 uW over the plan's budget of 29 uW, because the receiver had to be sized for slow_cold.
 
 Open items are listed in signoff/pending: the Verilog-A model and its row, the drawn core with its extracted rows, the planted faults, the crossing that misses the duty window, and the datasheet.
 
