@@ -52,6 +52,11 @@ test upper-4 {a 40 ps step is too coarse for the 10th} -body {
     upper_spectrum {{tran 5p 100n 20n 5p} {tran 40p 100n 20n 40p}}
 } -returnCodes error -match glob -result {*too long for harmonic 10*}
 
+test upper-5 {a window of one period of the 10th is refused} -body {
+    set run [rawfile::read [run_deck upper_harmonics]]
+    efficiency::load_spectrum $run out 315e6 [list 50e-9 [expr {50e-9 + 1 / 3150e6}]]
+} -returnCodes error -match glob -result {*not a whole number*}
+
 # cw figures on stage-like supplies
 test cw-1 {output power, efficiencies, supply power, duty and drain at turn-on} -body {
     cw::measure [run_deck supplies] 0.8 0.25
