@@ -41,7 +41,7 @@ test: layout
 	@cat signoff/pending
 
 # crossings outside the locked corners, recorded under runs/crossings
-CROSSINGS := fast_hot_low_supply slow_hot typical_cold_high_cap fast_cold slow_cold_low_res fast_hot_high_res
+CROSSINGS := fast_hot_low_supply slow_hot typical_cold_high_cap fast_cold slow_cold_low_res fast_hot_high_res fast_hot_low_cap_high_vdd2
 CROSSING_BENCHES := cw startup network
 
 crossings:
