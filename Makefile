@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := cw tx startup nocarrier rx_loop network blocks
+TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks
 
 .PHONY: all sim test crossings clean
 

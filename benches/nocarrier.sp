@@ -20,7 +20,7 @@ Ren en_src en 50
 XTX vdd1 vdd2 0 carrier data en out stadua_tx
 Rload out 0 50
 
-* The input drifts from its precharge to the idle bias over about 1 us, and the
+* The input drifts from its precharge to the idle bias within about 0.5 us, and the
 * last 500 ns are averaged.
 .save v(en) v(xtx.xcore.xrx.inp) v(xtx.xcore.gate) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)
 .control

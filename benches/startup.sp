@@ -1,4 +1,4 @@
-* startup: whole stage enabled with data high, receiver self-bias from precharge
+* startup: whole stage enabled with data high, receiver bias from precharge
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/stadua_core.spice
 .include $ROOT/circuits/stadua_tx.spice
@@ -20,9 +20,10 @@ Ren en_src en 50
 XTX vdd1 vdd2 0 carrier data en out stadua_tx
 Rload out 0 50
 
-* The receiver's input starts near VDD1 and settles with R_fb C_in of up to
-* 250 ns, so 1.5 us leaves the last 20 periods for the final bias. A ready time
-* past about 740 ns cannot be shown in this run and fails the measurement.
+* The receiver's input starts at VDD1 and settles through the offset divider's
+* 0.2 to 0.4 Mohm into C_in, ready within 470 ns at every locked corner, so 1.5 us
+* leaves the last 20 periods for the final bias. A ready time past about 740 ns
+* cannot be shown in this run and fails the measurement.
 .save v(en) v(xtx.xcore.xrx.inp) v(xtx.xcore.gate) i(vvdd2)
 .control
 set filetype=ascii

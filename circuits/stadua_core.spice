@@ -7,6 +7,9 @@ XOOK vdd1 vss rx_out data en drv_in stadua_ook
 XDRV vdd1 vss drv_in gate stadua_driver
 XSW gate drain vss stadua_switch
 
+* carrier step-up shunt arm, 2.5 pF, with L_in off chip
+XCPAD carrier vss cap_cmim w=41u l=41u
+
 * L-section series arm, 1.14 pF, with L_ch as the shunt arm
 XCDC drain trap cap_cmim w=27.52u l=27.52u
 

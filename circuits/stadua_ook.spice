@@ -9,10 +9,12 @@ XMPE en_b en vdd1 vdd1 sg13_lv_pmos w=0.3u l=0.13u
 XMNE en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * pass enable, data and en
+* The NAND's NMOS are 1 um at L 0.26 um so that pass_b holds while the pass PMOS's gate
+* couples each rx_out edge into it.
 XMPK1 pass_b data vdd1 vdd1 sg13_lv_pmos w=0.3u l=0.13u
 XMPK2 pass_b en vdd1 vdd1 sg13_lv_pmos w=0.3u l=0.13u
-XMNK1 pass_b data nand_mid vss sg13_lv_nmos w=0.3u l=0.13u
-XMNK2 nand_mid en vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNK1 pass_b data nand_mid vss sg13_lv_nmos w=1u l=0.26u
+XMNK2 nand_mid en vss vss sg13_lv_nmos w=1u l=0.26u
 XMPP pass pass_b vdd1 vdd1 sg13_lv_pmos w=0.3u l=0.13u
 XMNP pass pass_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 

@@ -1,40 +1,52 @@
-* stadua_rx: self-biased AC-coupled carrier receiver
+* stadua_rx: AC-coupled carrier receiver biased from a replica inverter
 
 .subckt stadua_rx vdd1 vss carrier en rx_out
 
-* input coupling, about 0.5 pF against some 50 fF of inverter gate
-XCIN carrier inp cap_cmim w=18u l=18u
+* input coupling, 0.18 pF, passes 82% of the pad's swing to inp at typical
+XCIN carrier inp cap_cmim w=11u l=11u
 
-* self-biased inverter
-* Lengths of 0.5 um (NMOS) and 0.26 um (PMOS) avoid the high threshold of
-* minimum-length devices. At slow_cold the pair then carries about ten times the
-* current, and the spread from slow_cold to fast_hot falls to about 4x.
-XMP x1 inp vdd1 vdd1 sg13_lv_pmos w=16u l=0.26u
-XMN x1 inp foot vss sg13_lv_nmos w=2u l=0.5u
-XRFB inp x1 vss rhigh w=0.5u l=100u
+* enable
+XMPE en_b en vdd1 vdd1 sg13_lv_pmos w=0.3u l=0.13u
+XMNE en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* idle offset
-* The pull-up forms a divider with XRFB, so x1 idles about 45 mV below its own
-* input and below the trip point of x2, at every corner. An idle receiver then
-* reads as low, and the carrier's high half is shortened toward 35 to 45% duty.
-XRPU vdd1 inp vss rhigh w=0.5u l=800u
+* replica
+* One unit of the signal inverter, gate tied to drain, so trip sits at the unit's trip point.
+* XMPR1 and XMNR1 must match XMPS1..4 and XMNS1..4: same sizes, placed side by side in one
+* orientation. Header and footer switch the replica off while en is low.
+XMHR rtop en_b vdd1 vdd1 sg13_lv_pmos w=0.6u l=0.13u
+XMPR1 trip trip rtop vdd1 sg13_lv_pmos w=1.2u l=0.26u
+XMNR1 trip trip rfoot vss sg13_lv_nmos w=0.3u l=0.26u
+XMFR rfoot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* enable footer and clamp
-* The footer is wide enough to drop only a few mV under x1's current, and the
-* clamp is minimum because it holds x1 only while the footer is off.
-XMFOOT foot en vss vss sg13_lv_nmos w=2u l=0.13u
-XMCLAMP x1 en vdd1 vdd1 sg13_lv_pmos w=0.5u l=0.13u
+* offset divider
+* inp sits 0.248 of the way from trip to VDD1, about 0.1 V above the trip point, so the
+* inverter's output is high for about 43% of the carrier period. XRC takes from trip about
+* the current that the divider feeds in, because a slow_cold replica unit carries only 31 nA.
+* The three resistors must match: same width, side by side.
+XRA trip inp vss rhigh w=0.5u l=120u
+XRB inp vdd1 vss rhigh w=0.5u l=363u
+XRC trip cfoot vss rhigh w=0.5u l=410u
+XMFC cfoot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* gain stage
-* The NMOS length matches x1 so the trip point tracks. The minimum-length PMOS is
-* weak at slow_cold, which lowers the trip there and widens the short pulse.
-XMP2 x2 x1 vdd1 vdd1 sg13_lv_pmos w=3u l=0.13u
-XMN2 x2 x1 vss vss sg13_lv_nmos w=0.4u l=0.5u
+* signal inverter, four replica units
+* The shared header is wide because it carries the edge current of all four units. At 3 um
+* the inverter's duty at slow_cold fell by 1.2 points.
+XMHS stop en_b vdd1 vdd1 sg13_lv_pmos w=6u l=0.13u
+XMPS1 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
+XMNS1 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
+XMPS2 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
+XMNS2 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
+XMPS3 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
+XMNS3 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
+XMPS4 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
+XMNS4 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
 
-* output buffer
-* Sized to drive the transmission gate, the wire and the driver's 2 um of gate
-* rail to rail.
-XMP3 rx_out x2 vdd1 vdd1 sg13_lv_pmos w=2u l=0.26u
-XMN3 rx_out x2 vss vss sg13_lv_nmos w=0.7u l=0.13u
+* buffers to the OOK gate and driver
+* PMOS at 0.13 um and NMOS at 0.26 um, about 2.2 to 1 in width, are balanced at typical. The
+* longer NMOS is less sensitive to length mismatch, which sets most of the duty's spread.
+XMP2 x2 x1 vdd1 vdd1 sg13_lv_pmos w=1.2u l=0.13u
+XMN2 x2 x1 vss vss sg13_lv_nmos w=0.55u l=0.26u
+XMP3 rx_out x2 vdd1 vdd1 sg13_lv_pmos w=3u l=0.13u
+XMN3 rx_out x2 vss vss sg13_lv_nmos w=1.35u l=0.26u
 
 .ends stadua_rx

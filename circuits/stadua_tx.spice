@@ -2,7 +2,13 @@
 
 .subckt stadua_tx vdd1 vdd2 vss carrier data en out
 
-XCORE vdd1 vss carrier data en drain trap out h2 h3 stadua_core
+XCORE vdd1 vss carrier_pad data en drain trap out h2 h3 stadua_core
+
+* carrier step-up
+* 88 nH in series with about 2.6 pF at the pad (XCPAD in the core, pad, wire and C_in) gives a
+* loaded Q of about 2.8. Tuned near 330 MHz, a little above the carrier, because there the 10%
+* capacitor corner moves the gain least.
+XLIN carrier carrier_pad coil l=88n
 
 * off-chip coils
 * L_ch is kept low because it must also resonate about 0.1 pF of switch, strap and pad on the
@@ -15,7 +21,7 @@ XLH3 h3 vss coil l=4n
 
 * pad loads
 XPVDD1 vdd1 vss cparasitic c=50f
-XPCAR carrier vss cparasitic c=50f
+XPCAR carrier_pad vss cparasitic c=50f
 XPDATA data vss cparasitic c=50f
 XPEN en vss cparasitic c=50f
 XPDRAIN drain vss cparasitic c=50f

@@ -65,9 +65,21 @@ proc cw::measure {path vdd vdd2} {
         settle_db [expr {$late - $early}]]
 }
 
+# Each bench of this measurement writes a raw file named after itself (cw.raw, cw_weak.raw).
+# signoff runs every bench in a folder of its own, spec/BENCH/CORNER, so the bench's name is
+# read from the run folder's parent.
+proc cw::raw_path {folder} {
+    set bench [file tail [file dirname [file normalize $folder]]]
+    set path [file join $folder $bench.raw]
+    if {![file readable $path]} {
+        efficiency::fail "no $bench.raw in $folder"
+    }
+    return $path
+}
+
 if {[report::is_main]} {
     report::run cw {
-        set path [file join [efficiency::corner_dir] cw.raw]
+        set path [cw::raw_path [efficiency::corner_dir]]
         report::print [cw::measure $path [efficiency::corner_voltage SIGNOFF_VDD] [efficiency::corner_voltage SIGNOFF_VDD2]]
     }
 }
