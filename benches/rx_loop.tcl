@@ -1,4 +1,4 @@
-# rx_loop: phase margin of the receiver's bias loop, by Middlebrook double injection
+# rx_loop: phase margin of the receiver's replica loop, by Middlebrook double injection
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas rawfile.tcl]
 source [file join $root meas report.tcl]
@@ -20,8 +20,8 @@ proc rx_loop::environment {name} {
     return $::env($name)
 }
 
-# The cells with the feedback resistor's x1 end moved to x1_loop, so a source
-# between x1 and x1_loop opens the loop inside the feedback path
+# The cells with the replica's gates moved from trip to trip_loop, so a source between
+# trip and trip_loop opens the loop between the replica's drains and its own gates
 proc rx_loop::opened_netlist {text injection} {
     set lines [split $text \n]
     set start [lsearch -regexp $lines {(?i)^\.subckt\s+stadua_rx\s}]
@@ -29,19 +29,31 @@ proc rx_loop::opened_netlist {text injection} {
         fail "the netlist holds no stadua_rx"
     }
     set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
-    set found [lsearch -all -regexp [lrange $lines $start $end] {(?i)^XRFB\s+inp\s+x1\s}]
-    if {[llength $found] != 1} {
-        fail "stadua_rx has [llength $found] feedback resistors XRFB from inp to x1, not one"
+    set replica {}
+    for {set index $start} {$index < $end} {incr index} {
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {![string match -nocase xm* [lindex $words 0]] || [string tolower [lindex $words 2]] ne "trip"} {
+            continue
+        }
+        # The loop is only opened whole if every gate on trip belongs to the replica
+        if {[string tolower [lindex $words 1]] ne "trip"} {
+            fail "[lindex $words 0] has its gate on trip but its drain on [lindex $words 1], so the replica loop cannot be opened at its gates"
+        }
+        lappend replica $index
     }
-    set index [expr {$start + [lindex $found 0]}]
-    set resistor [regsub {(?i)^(XRFB\s+inp\s+)x1(\s)} [lindex $lines $index] {\1x1_loop\2}]
-    set lines [lreplace $lines $index $index $resistor]
+    if {![llength $replica]} {
+        fail "stadua_rx has no device with its drain and gate on trip"
+    }
+    foreach index $replica {
+        set device [regsub {^(\S+\s+\S+\s+)\S+(\s)} [lindex $lines $index] {\1trip_loop\2}]
+        lset lines $index $device
+    }
     return [join [linsert $lines $end {*}$injection] \n]
 }
 
 proc rx_loop::deck {header cells root raw} {
     return [join [list \
-        "* rx_loop: receiver bias loop opened at the feedback resistor" \
+        "* rx_loop: receiver replica loop opened at the replica's gates" \
         ".include $header" \
         ".include $cells" \
         ".include $root/circuits/coil.spice" \
@@ -57,7 +69,7 @@ proc rx_loop::deck {header cells root raw} {
         "Ren en_src en 50" \
         "XTX vdd1 vdd2 0 carrier data en out stadua_tx" \
         "Rload out 0 50" \
-        ".save v(xtx.xcore.xrx.x1) v(xtx.xcore.xrx.x1_loop) i(v.xtx.xcore.xrx.vloop)" \
+        ".save v(xtx.xcore.xrx.trip) v(xtx.xcore.xrx.trip_loop) i(v.xtx.xcore.xrx.vloop)" \
         ".control" \
         "set filetype=ascii" \
         "ac $rx_loop::sweep" \
@@ -82,11 +94,11 @@ proc rx_loop::loop_gain {voltage_run current_run} {
         fail "the two injections were swept over different frequencies"
     }
     set gains {}
-    foreach driven [rawfile::vector $voltage_run v(xtx.xcore.xrx.x1)] \
-            fed [rawfile::vector $voltage_run v(xtx.xcore.xrx.x1_loop)] \
+    foreach driven [rawfile::vector $voltage_run v(xtx.xcore.xrx.trip)] \
+            fed [rawfile::vector $voltage_run v(xtx.xcore.xrx.trip_loop)] \
             source [rawfile::vector $current_run i(v.xtx.xcore.xrx.vloop)] {
-        # the source's current runs from x1_loop to x1, so the feedback side takes -i
-        # and the inverter side the rest of the unit injection
+        # the source's current runs from trip_loop to trip, so the gate side takes -i
+        # and the drain side the rest of the unit injection
         set voltage_ratio [complex::divide [complex::negate $driven] $fed]
         set to_feedback [complex::negate $source]
         set to_inverter [complex::add {1 0} $source]
@@ -156,8 +168,8 @@ if {[report::is_main]} {
         close $channel
 
         # voltage injection, then current injection with the source at 0 V
-        set voltage_cells [rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0 ac 1"}]
-        set current_cells [rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0" "ILOOP vss x1 dc 0 ac 1"}]
+        set voltage_cells [rx_loop::opened_netlist $cells {"VLOOP trip_loop trip dc 0 ac 1"}]
+        set current_cells [rx_loop::opened_netlist $cells {"VLOOP trip_loop trip dc 0" "ILOOP vss trip dc 0 ac 1"}]
         foreach {name text} [list rx_loop_voltage $voltage_cells rx_loop_current $current_cells] {
             set channel [open $name.cells.spice w]
             puts $channel $text

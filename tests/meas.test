@@ -116,23 +116,42 @@ test raw-10 {vector not saved} -body {
     rawfile::vector [rawfile::read [run_deck harmonics]] v(drain)
 } -returnCodes error -match glob -result {*no vector 'v(drain)'*}
 
-test script-1 {the cw script fails on a truncated file and prints no figure} -body {
-    set folder [file join $scratch script]
+# Runs the cw script in a run folder laid out as signoff lays it out, BENCH/CORNER
+proc cw_script {bench files} {
+    global root scratch
+    set folder [file join $scratch script_[llength [glob -nocomplain -directory $scratch script_*]] $bench typical]
     file mkdir $folder
-    file copy -force [edited_copy [run_deck supplies] cut {string range $text 0 [expr {[string length $text] * 3 / 4}]}] \
-        [file join $folder cw.raw]
+    foreach {name raw} $files {
+        file copy -force $raw [file join $folder $name]
+    }
     set status [catch {
         exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 SIGNOFF_VDD2=0.25 tclsh [file join $root meas cw.tcl] 2>@1
     } output]
+    list $status $output
+}
+
+test script-1 {the cw script fails on a truncated file and prints no figure} -body {
+    lassign [cw_script cw [list cw.raw [edited_copy [run_deck supplies] cut {string range $text 0 [expr {[string length $text] * 3 / 4}]}]]] status output
     list $status [regexp {=} $output] [string match *truncated* $output]
 } -result {1 0 1}
 
 test script-2 {the cw script prints every figure on a good file} -body {
-    set folder [file join $scratch script_good]
-    file mkdir $folder
-    file copy -force [run_deck supplies] [file join $folder cw.raw]
-    exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 SIGNOFF_VDD2=0.25 tclsh [file join $root meas cw.tcl]
-} -match glob -result {pout_dbm = -20*de_pct = 32.4*ge_pct = 16.6*}
+    cw_script cw [list cw.raw [run_deck supplies]]
+} -match glob -result {0 {pout_dbm = -20*de_pct = 32.4*ge_pct = 16.6*}}
+
+test script-3 {the cw_weak run reads cw_weak.raw and not the truncated cw.raw beside it} -body {
+    set truncated [edited_copy [run_deck supplies] cut {string range $text 0 [expr {[string length $text] / 2}]}]
+    cw_script cw_weak [list cw_weak.raw [run_deck supplies] cw.raw $truncated]
+} -match glob -result {0 {pout_dbm = -20*}}
+
+test script-4 {the cw run reads cw.raw and not the truncated cw_weak.raw beside it} -body {
+    set truncated [edited_copy [run_deck supplies] cut {string range $text 0 [expr {[string length $text] / 2}]}]
+    cw_script cw [list cw.raw [run_deck supplies] cw_weak.raw $truncated]
+} -match glob -result {0 {pout_dbm = -20*}}
+
+test script-5 {a cw_weak run that holds only cw.raw fails} -body {
+    cw_script cw_weak [list cw.raw [run_deck supplies]]
+} -match glob -result {1 {cw: no cw_weak.raw in */cw_weak/typical*}}
 
 test report-1 {a figure that is not a number prints nothing} -body {
     report::print {pout_dbm -20 de_pct nan}

@@ -173,8 +173,8 @@ test network-8 {sense source written backwards} -body {
     network::measure [run_deck drain_network {{Vsense xtx.drain inject 0} {Vsense inject xtx.drain 0}}]
 } -returnCodes error -match glob -result {the drain shows a negative resistance*}
 
-# rx_loop on made-up sweeps: the loop T is split into an inverter side and a
-# feedback side with an impedance ratio r = Zo / ZL that is not small, and the
+# rx_loop on made-up sweeps: the loop T is split into a drain side and a
+# gate side with an impedance ratio r = Zo / ZL that is not small, and the
 # two injections are built from Tv = a + r and Ti = (1 + a) / r with a = T (1 + r)
 proc injection_runs {frequency loop} {
     foreach f $frequency {
@@ -184,13 +184,13 @@ proc injection_runs {frequency loop} {
         set voltage_ratio [complex::add $a $ratio]
         set current_ratio [complex::divide [complex::add {1 0} $a] $ratio]
         set fed [complex::divide {1 0} [complex::add {1 0} $voltage_ratio]]
-        lappend x1 [complex::negate [complex::multiply $voltage_ratio $fed]]
-        lappend x1_loop $fed
+        lappend trip [complex::negate [complex::multiply $voltage_ratio $fed]]
+        lappend trip_loop $fed
         lappend source [complex::negate [complex::divide {1 0} [complex::add {1 0} $current_ratio]]]
         lappend sweep [list $f 0]
     }
     set voltage_run [dict create path voltage.raw complex 1 vectors [dict create \
-        frequency $sweep v(xtx.xcore.xrx.x1) $x1 v(xtx.xcore.xrx.x1_loop) $x1_loop]]
+        frequency $sweep v(xtx.xcore.xrx.trip) $trip v(xtx.xcore.xrx.trip_loop) $trip_loop]]
     set current_run [dict create path current.raw complex 1 vectors [dict create \
         frequency $sweep i(v.xtx.xcore.xrx.vloop) $source]]
     return [list $voltage_run $current_run]
@@ -267,22 +267,23 @@ proc rx_cell_runs {cells} {
     global scratch
     set index [llength [glob -nocomplain -directory $scratch rx_cells_*]]
     set runs {}
-    foreach injection [list {"VLOOP x1_loop x1 dc 0 ac 1"} {"VLOOP x1_loop x1 dc 0" "ILOOP vss x1 dc 0 ac 1"}] {
+    foreach injection [list {"VLOOP trip_loop trip dc 0 ac 1"} {"VLOOP trip_loop trip dc 0" "ILOOP vss trip dc 0 ac 1"}] {
         set path [write_text [file join $scratch rx_cells_$index[llength $runs].spice] [rx_loop::opened_netlist $cells $injection]]
         lappend runs [rawfile::read [run_deck rx_injection [list CELLS $path]]]
     }
     return $runs
 }
 
-# T = A / (1 + s Ro Co) * Zc / (ZL + Zo), with ZL = R_fb + Zc and Zo = Ro / (1 + s Ro Co)
-proc rx_cell_gain {gain f} {
+# T = gm (Zo || ZL) / (1 + s Rg Cg), with Zo = R / (1 + s R C) at trip and ZL = Rg + 1 / (s Cg)
+# the gate network
+proc rx_cell_gain {gm f} {
     global pi
     set omega [expr {2 * $pi * $f}]
-    set output_pole [list 1 [expr {$omega * 1e3 * 10.6e-12}]]
-    set input [complex::divide {1 0} [list 0 [expr {$omega * 1e-12}]]]
-    set output [complex::divide {1e3 0} $output_pole]
-    set load [complex::add {1e6 0} $input]
-    complex::divide [complex::multiply [list $gain 0] $input] [complex::multiply $output_pole [complex::add $load $output]]
+    set drain [complex::divide {1e5 0} [list 1 [expr {$omega * 1e5 * 1e-12}]]]
+    set gate [complex::add {1e3 0} [complex::divide {1 0} [list 0 [expr {$omega * 1e-12}]]]]
+    set parallel [complex::divide [complex::multiply $drain $gate] [complex::add $drain $gate]]
+    set gate_pole [list 1 [expr {$omega * 1e3 * 1e-12}]]
+    complex::divide [complex::multiply [list $gm 0] $parallel] $gate_pole
 }
 
 test rx-8 {phase margin of a simulated two-pole loop} -body {
@@ -290,7 +291,7 @@ test rx-8 {phase margin of a simulated two-pole loop} -body {
     set expected_margin {}
     set previous {}
     foreach f $frequency {
-        set gain [rx_cell_gain 100 $f]
+        set gain [rx_cell_gain 1e-3 $f]
         set magnitude [expr {hypot([lindex $gain 0], [lindex $gain 1])}]
         if {$previous ne {} && $previous >= 1 && $magnitude < 1} {
             # refine the crossover by bisection in log frequency
@@ -298,48 +299,53 @@ test rx-8 {phase margin of a simulated two-pole loop} -body {
             set high [expr {log($f)}]
             for {set k 0} {$k < 60} {incr k} {
                 set middle [expr {0.5 * ($low + $high)}]
-                set g [rx_cell_gain 100 [expr {exp($middle)}]]
+                set g [rx_cell_gain 1e-3 [expr {exp($middle)}]]
                 if {hypot([lindex $g 0], [lindex $g 1]) >= 1} { set low $middle } else { set high $middle }
             }
-            set g [rx_cell_gain 100 [expr {exp($low)}]]
+            set g [rx_cell_gain 1e-3 [expr {exp($low)}]]
             set expected_margin [expr {180 + atan2([lindex $g 1], [lindex $g 0]) * 180 / $pi}]
             break
         }
         set previous $magnitude
     }
     lassign [rx_cell_runs [case_text rx_cell.spice]] voltage_run current_run
-    set margin [lindex [rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]] 0]
-    list [expr {$expected_margin > 30 && $expected_margin < 80}] [near $margin $expected_margin 0.5]
-} -result {1 1}
+    lassign [rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]] margin -> low_gain
+    list [expr {$expected_margin > 30 && $expected_margin < 80}] [near $margin $expected_margin 0.5] [near $low_gain 100 0.5]
+} -result {1 1 1}
 
 test rx-9 {simulated loop with a gain of 0.5} -body {
-    lassign [rx_cell_runs [string map {-100 -0.5} [case_text rx_cell.spice]]] voltage_run current_run
+    lassign [rx_cell_runs [string map {"s 1m" "s 5u"} [case_text rx_cell.spice]]] voltage_run current_run
     rx_loop::margin {*}[rx_loop::loop_gain $voltage_run $current_run]
 } -returnCodes error -match glob -result {loop gain is 0.5 at * Hz and never reaches 1*}
 
-test rx-10 {opened netlist moves one resistor end and adds the source inside stadua_rx} -body {
+test rx-10 {opened netlist moves the replica's gate and adds the source inside stadua_rx} -body {
     set cells [case_text rx_cell.spice]
-    set opened [split [rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0 ac 1"}] \n]
+    set opened [split [rx_loop::opened_netlist $cells {"VLOOP trip_loop trip dc 0 ac 1"}] \n]
     set original [split $cells \n]
     set end [lsearch -regexp $opened {^\.ends stadua_rx}]
+    set moved [lsearch $original XMNR*]
     list [expr {[llength $opened] - [llength $original]}] \
         [lindex $opened [expr {$end - 1}]] \
-        [lsearch -inline $opened XRFB*] \
-        [expr {[lsearch -exact $opened [lsearch -inline $original XRFB*]] < 0}] \
-        [expr {[lreplace $opened [expr {$end - 1}] [expr {$end - 1}]] eq [lreplace $original [lsearch $original XRFB*] [lsearch $original XRFB*] [lsearch -inline $opened XRFB*]]}]
-} -result {1 {VLOOP x1_loop x1 dc 0 ac 1} {XRFB inp x1_loop vss feedback} 1 1}
+        [lsearch -inline $opened XMNR*] \
+        [expr {[lreplace $opened [expr {$end - 1}] [expr {$end - 1}]] eq [lreplace $original $moved $moved [lsearch -inline $opened XMNR*]]}]
+} -result {1 {VLOOP trip_loop trip dc 0 ac 1} {XMNR trip trip_loop vss vss transconductor} 1}
 
-test rx-11 {netlist without a feedback resistor} -body {
-    rx_loop::opened_netlist [string map {XRFB XRB} [case_text rx_cell.spice]] {"VLOOP x1_loop x1 dc 0 ac 1"}
-} -returnCodes error -result {stadua_rx has 0 feedback resistors XRFB from inp to x1, not one}
+test rx-11 {a replica of two devices has both gates moved} -body {
+    set cells [string map {"XMNR trip trip vss vss transconductor" "XMNR trip trip vss vss transconductor\nXMPR trip trip vdd1 vdd1 transconductor"} [case_text rx_cell.spice]]
+    lsearch -inline -all [split [rx_loop::opened_netlist $cells {"VLOOP trip_loop trip dc 0 ac 1"}] \n] XM*
+} -result {{XMNR trip trip_loop vss vss transconductor} {XMPR trip trip_loop vdd1 vdd1 transconductor}}
 
-test rx-12 {netlist with two feedback resistors} -body {
-    set cells [string map {"Cin inp vss 1p" "Cin inp vss 1p\nXRFB inp x1 vss feedback"} [case_text rx_cell.spice]]
-    rx_loop::opened_netlist $cells {"VLOOP x1_loop x1 dc 0 ac 1"}
-} -returnCodes error -result {stadua_rx has 2 feedback resistors XRFB from inp to x1, not one}
+test rx-12 {netlist without a replica on trip} -body {
+    rx_loop::opened_netlist [string map {"XMNR trip trip" "XMNR trip x1"} [case_text rx_cell.spice]] {"VLOOP trip_loop trip dc 0 ac 1"}
+} -returnCodes error -result {stadua_rx has no device with its drain and gate on trip}
 
-test rx-13 {netlist without stadua_rx} -body {
-    rx_loop::opened_netlist [string map {stadua_rx stadua_tx} [case_text rx_cell.spice]] {"VLOOP x1_loop x1 dc 0 ac 1"}
+test rx-13 {another device gated by trip} -body {
+    set cells [string map {"Rtrip trip vss 100k" "Rtrip trip vss 100k\nXMNS x1 trip vss vss transconductor"} [case_text rx_cell.spice]]
+    rx_loop::opened_netlist $cells {"VLOOP trip_loop trip dc 0 ac 1"}
+} -returnCodes error -result {XMNS has its gate on trip but its drain on x1, so the replica loop cannot be opened at its gates}
+
+test rx-14 {netlist without stadua_rx} -body {
+    rx_loop::opened_netlist [string map {stadua_rx stadua_tx} [case_text rx_cell.spice]] {"VLOOP trip_loop trip dc 0 ac 1"}
 } -returnCodes error -result {the netlist holds no stadua_rx}
 
 # blocks, with made-up core, tx and cells in a copy of the project layout

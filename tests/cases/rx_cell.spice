@@ -1,14 +1,14 @@
-* made-up receiver: inverting gain of 100 with a pole at its output, R_fb into C_in
+* made-up receiver: a replica of 1 mS through a 1 kohm, 1 pF gate pole into 100 kohm and 1 pF at trip
 
 .subckt stadua_rx vdd1 vss carrier en rx_out
-Einv x1_internal vss inp vss -100
-Rout x1_internal x1 1k
-Cout x1 vss 10.6p
-XRFB inp x1 vss feedback
-Cin inp vss 1p
+XMNR trip trip vss vss transconductor
+Rtrip trip vss 100k
+Ctrip trip vss 1p
 Rrx rx_out vss 1meg
 .ends stadua_rx
 
-.subckt feedback a b body
-R1 a b 1meg
-.ends feedback
+.subckt transconductor d g s b
+Rgate g gate_inner 1k
+Cgate gate_inner s 1p
+Ggm d s gate_inner s 1m
+.ends transconductor

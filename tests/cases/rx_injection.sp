@@ -1,4 +1,4 @@
-* receiver bias loop opened at its feedback resistor, at the bench's hierarchy
+* receiver replica loop opened at its gates, at the bench's hierarchy
 .include CELLS
 
 .subckt core
@@ -11,7 +11,7 @@ Xcore core
 
 Xtx tx
 
-.save v(xtx.xcore.xrx.x1) v(xtx.xcore.xrx.x1_loop) i(v.xtx.xcore.xrx.vloop)
+.save v(xtx.xcore.xrx.trip) v(xtx.xcore.xrx.trip_loop) i(v.xtx.xcore.xrx.vloop)
 .control
 set filetype=ascii
 ac dec 40 1k 10G
