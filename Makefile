@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/layout/stadua_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := cw tx startup nocarrier rx_loop network blocks
+TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks
 
 .PHONY: all sim layout picture test crossings clean
 
