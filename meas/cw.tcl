@@ -67,11 +67,12 @@ proc cw::measure {path vdd vdd2} {
         settle_db [expr {$late - $early}]]
 }
 
-# Each bench of this measurement writes a raw file named after itself (cw.raw, cw_weak.raw).
-# signoff runs every bench in a folder of its own, spec/BENCH/CORNER, so the bench's name is
-# read from the run folder's parent.
-proc cw::raw_path {folder} {
-    set bench [file tail [file dirname [file normalize $folder]]]
+# Raw file of the bench named on the command line (cw when none is), in the run folder
+proc cw::raw_path {folder arguments} {
+    if {[llength $arguments] > 1} {
+        efficiency::fail "usage: cw.tcl ?bench?"
+    }
+    set bench [expr {[llength $arguments] ? [lindex $arguments 0] : "cw"}]
     set path [file join $folder $bench.raw]
     if {![file readable $path]} {
         efficiency::fail "no $bench.raw in $folder"
@@ -81,7 +82,7 @@ proc cw::raw_path {folder} {
 
 if {[report::is_main]} {
     report::run cw {
-        set path [cw::raw_path [efficiency::corner_dir]]
+        set path [cw::raw_path [efficiency::corner_dir] $::argv]
         report::print [cw::measure $path [efficiency::corner_voltage SIGNOFF_VDD] [efficiency::corner_voltage SIGNOFF_VDD2]]
     }
 }

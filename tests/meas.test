@@ -170,16 +170,16 @@ test raw-10 {vector not saved} -body {
     rawfile::vector [rawfile::read [run_deck harmonics]] v(drain)
 } -returnCodes error -match glob -result {*no vector 'v(drain)'*}
 
-# Runs the cw script in a run folder laid out as signoff lays it out, BENCH/CORNER
+# Runs the cw script for one bench in a run folder holding the given raw files
 proc cw_script {bench files} {
     global root scratch
-    set folder [file join $scratch script_[llength [glob -nocomplain -directory $scratch script_*]] $bench typical]
+    set folder [file join $scratch script_[llength [glob -nocomplain -directory $scratch script_*]]]
     file mkdir $folder
     foreach {name raw} $files {
         file copy -force $raw [file join $folder $name]
     }
     set status [catch {
-        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 SIGNOFF_VDD2=0.25 tclsh [file join $root meas cw.tcl] 2>@1
+        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=0.8 SIGNOFF_VDD2=0.25 tclsh [file join $root meas cw.tcl] {*}$bench 2>@1
     } output]
     list $status $output
 }
@@ -205,7 +205,11 @@ test script-4 {the cw run reads cw.raw and not the truncated cw_weak.raw beside 
 
 test script-5 {a cw_weak run that holds only cw.raw fails} -body {
     cw_script cw_weak [list cw.raw [run_deck supplies]]
-} -match glob -result {1 {cw: no cw_weak.raw in */cw_weak/typical*}}
+} -match glob -result {1 {cw: no cw_weak.raw in *script_*}}
+
+test script-6 {two bench names are refused} -body {
+    cw_script {cw cw_weak} [list cw.raw [run_deck supplies]]
+} -match glob -result {1 {cw: usage: cw.tcl ?bench?*}}
 
 test report-1 {a figure that is not a number prints nothing} -body {
     report::print {pout_dbm -20 de_pct nan}
