@@ -19,12 +19,12 @@ XMNR1 trip trip rfoot vss sg13_lv_nmos w=0.3u l=0.26u
 XMFR rfoot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * offset divider
-* inp sits 0.248 of the way from trip to VDD1, about 0.1 V above the trip point, so the
-* inverter's output is high for about 43% of the carrier period. XRC takes from trip about
+* inp sits 0.29 of the way from trip to VDD1, about 0.12 V above the trip point, so the
+* switch gate is high for about 41% of the carrier period. XRC takes from trip about
 * the current that the divider feeds in, because a slow_cold replica unit carries only 31 nA.
 * The three resistors must match: same width, side by side.
-XRA trip inp vss rhigh w=0.5u l=120u
-XRB inp vdd1 vss rhigh w=0.5u l=363u
+XRA trip inp vss rhigh w=0.5u l=140u
+XRB inp vdd1 vss rhigh w=0.5u l=343u
 XRC trip cfoot vss rhigh w=0.5u l=410u
 XMFC cfoot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 

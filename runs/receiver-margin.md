@@ -65,3 +65,21 @@ Ten mismatch samples:
 Every row that these benches feed is met at the five corners and over the samples. The gate duty does not stay within the 37 to 43% that the receiver aims for: the nominal corners give 42.0 to 43.1% and the samples reach 44.16%. Cut Y shows the trade. Its larger offset moved the duty down by 0.4 points at typical and took the weak-carrier output at slow_cold to -22.03 dBm, under its row, so the offset was left where the weak carrier keeps 0.13 dB.
 
 In the kept cut the replica node sits at 0.385 V (typical), 0.363 V (slow_cold) and 0.435 V (fast_hot), and the receiver's input 0.103, 0.096 and 0.116 V above it. The pad swings 0.60, 0.58 and 0.57 V, and the input peaks at 0.98, 0.94 and 1.03 V, under the thin-oxide devices' 1.2 V (from the cw decks rerun with those nodes saved).
+
+## With the retuned output network
+
+After the receiver was joined with the retuned output network (and the core lost its estimated
+wire loads, since it is now drawn), slow_cold gained about 1 dB of output power, which left room
+for a larger offset. Each line is `signoff sim signoff/stadua.toml BENCH --corner CORNER
+--samples 0` on the schematic, from the joined tree (ratio 0.248) or a scratch copy with only the
+divider changed (XRA and XRB of the same total length).
+
+| Divider ratio | XRA, XRB | cw.duty_pct at typical, slow_cold_high_cap, fast_hot_low_cap | cw.pout_dbm at the same | cw_weak at slow_cold |
+|---|---|---|---|---|
+| 0.248 | 120, 363 um | 42.78, 43.10, 41.62 | -18.85, -20.48, -19.48 | -20.24 dBm, 38.77% |
+| 0.29 | 140, 343 um | 41.59, 41.80, 40.23 | -18.89, -20.53, -19.50 | -20.50 dBm, 36.44% |
+| 0.31 | 150, 333 um | 40.98, 41.15, 39.54 | -18.91, -20.55, -19.51 | -20.76 dBm, 35.15% |
+
+The ratio of 0.29 was kept. It centres the duty near 41%, about 1.3 points further from the
+45% edge under mismatch, and the carrier 3 dB low still gives 36.4% and 1.5 dB of margin in
+output power. The ratio of 0.31 would have brought the weak carrier's duty within 0.2 points of 35%.
