@@ -7,68 +7,85 @@ sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
-# receiver devices, left to right: name, kind, w, l, fingers, drain, gate, source
+# Row devices, left to right: name, kind, w, l, fingers, drain, gate, source. An NMOS and
+# the PMOS listed right after it share one column. Inner nets that two blocks both call
+# en_b carry the block's name.
+FEED = None
 RECEIVER = [
-    ("XMFOOT", "nmos", "2u", "0.13u", 1, "foot", "en", "vss"),
-    ("XMN", "nmos", "2u", "0.5u", 1, "x1", "inp", "foot"),
-    ("XMP", "pmos", "16u", "0.26u", 4, "x1", "inp", "vdd1"),
-    ("XMCLAMP", "pmos", "0.5u", "0.13u", 1, "x1", "en", "vdd1"),
-    ("XMN2", "nmos", "0.4u", "0.5u", 1, "x2", "x1", "vss"),
-    ("XMP2", "pmos", "3u", "0.13u", 1, "x2", "x1", "vdd1"),
-    ("XMN3", "nmos", "0.7u", "0.13u", 1, "rx_out", "x2", "vss"),
-    ("XMP3", "pmos", "2u", "0.26u", 1, "rx_out", "x2", "vdd1"),
+    ("XMFC", "nmos", "0.3u", "0.13u", 1, "cfoot", "en", "vss"),
+    ("XMHS", "pmos", "6u", "0.13u", 3, "stop", "rx.en_b", "vdd1"),
+    ("XMNE", "nmos", "0.15u", "0.13u", 1, "rx.en_b", "en", "vss"),
+    ("XMPE", "pmos", "0.3u", "0.13u", 1, "rx.en_b", "en", "vdd1"),
+    ("XMFR", "nmos", "0.3u", "0.13u", 1, "rfoot", "en", "vss"),
+    ("XMHR", "pmos", "0.6u", "0.13u", 1, "rtop", "rx.en_b", "vdd1"),
+    FEED,
+    # replica and signal units: one size, side by side, one orientation
+    ("XMNR1", "nmos", "0.3u", "0.26u", 1, "trip", "trip", "rfoot"),
+    ("XMPR1", "pmos", "1.2u", "0.26u", 1, "trip", "trip", "rtop"),
+    ("XMNS1", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
+    ("XMPS1", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
+    ("XMNS2", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
+    ("XMPS2", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
+    ("XMNS3", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
+    ("XMPS3", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
+    ("XMNS4", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
+    ("XMPS4", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
+    ("XMN2", "nmos", "0.55u", "0.26u", 1, "x2", "x1", "vss"),
+    ("XMP2", "pmos", "1.2u", "0.13u", 1, "x2", "x1", "vdd1"),
+    ("XMN3", "nmos", "1.35u", "0.26u", 1, "rx_out", "x2", "vss"),
+    ("XMP3", "pmos", "3u", "0.13u", 2, "rx_out", "x2", "vdd1"),
 ]
-
-# receiver resistors: name, first end, second end, w, segment length, segments
-# The kit's rhigh model puts half of each segment's body capacitance on its ends. Short
-# segments in XRFB spread that load along the resistor, as in silicon, instead of lumping
-# a quarter of it on x1.
-RESISTORS = [
-    ("XRFB", "x1", "inp", "0.5u", "10u", 10),
-    ("XRPU", "inp", "vdd1", "0.5u", "50u", 16),
-]
-
-# MIM capacitors, side in um
-CAPACITORS = {
-    "XCIN": 18.0, "XCDC": 27.52, "XC3": 21.7, "XC1": 42.4,
-    "XC2A": 51.59, "XC2B": 51.59, "XCH3A": 48.6, "XCH3B": 48.6,
-    "XCDEC1": 44.67, "XCDEC2": 44.67,
-}
 
 OOK = [
     ("XMND", "nmos", "0.15u", "0.13u", 1, "data_b", "data", "vss"),
     ("XMPD", "pmos", "0.3u", "0.13u", 1, "data_b", "data", "vdd1"),
-    ("XMNE", "nmos", "0.15u", "0.13u", 1, "en_b", "en", "vss"),
-    ("XMPE", "pmos", "0.3u", "0.13u", 1, "en_b", "en", "vdd1"),
-    ("XMNK1", "nmos", "0.3u", "0.13u", 1, "pass_b", "data", "nand_mid"),
+    ("XMNE", "nmos", "0.15u", "0.13u", 1, "ook.en_b", "en", "vss"),
+    ("XMPE", "pmos", "0.3u", "0.13u", 1, "ook.en_b", "en", "vdd1"),
+    ("XMNK1", "nmos", "1u", "0.26u", 1, "pass_b", "data", "nand_mid"),
     ("XMPK1", "pmos", "0.3u", "0.13u", 1, "pass_b", "data", "vdd1"),
-    ("XMNK2", "nmos", "0.3u", "0.13u", 1, "nand_mid", "en", "vss"),
+    ("XMNK2", "nmos", "1u", "0.26u", 1, "nand_mid", "en", "vss"),
     ("XMPK2", "pmos", "0.3u", "0.13u", 1, "pass_b", "en", "vdd1"),
     ("XMNP", "nmos", "0.15u", "0.13u", 1, "pass", "pass_b", "vss"),
     ("XMPP", "pmos", "0.3u", "0.13u", 1, "pass", "pass_b", "vdd1"),
-    ("XMNPASS", "nmos", "1u", "0.26u", 1, "drv_in", "pass", "rx_out"),
-    ("XMPPASS", "pmos", "3u", "0.13u", 1, "drv_in", "pass_b", "rx_out"),
+    ("XMNPASS", "nmos", "1u", "0.26u", 1, "rx_out", "pass", "drv_in"),
+    ("XMPPASS", "pmos", "3u", "0.13u", 2, "rx_out", "pass_b", "drv_in"),
     ("XMNOFFD", "nmos", "0.3u", "0.13u", 1, "drv_in", "data_b", "vss"),
-    ("XMNOFFE", "nmos", "0.3u", "0.13u", 1, "drv_in", "en_b", "vss"),
+    ("XMNOFFE", "nmos", "0.3u", "0.13u", 1, "drv_in", "ook.en_b", "vss"),
 ]
 
 DRIVER = [
-    ("XMN1", "nmos", "0.95u", "0.26u", 1, "n1", "drv_in", "vss"),
-    ("XMP1", "pmos", "1.2u", "0.13u", 1, "n1", "drv_in", "vdd1"),
-    ("XMN2", "nmos", "3u", "0.13u", 1, "gate", "n1", "vss"),
-    ("XMP2", "pmos", "5u", "0.13u", 1, "gate", "n1", "vdd1"),
+    ("XMN1", "nmos", "0.9u", "0.26u", 1, "n1", "drv_in", "vss"),
+    ("XMP1", "pmos", "2u", "0.13u", 1, "n1", "drv_in", "vdd1"),
+    ("XMN2", "nmos", "3u", "0.26u", 2, "gate", "n1", "vss"),
+    ("XMP2", "pmos", "7u", "0.13u", 4, "gate", "n1", "vdd1"),
 ]
+
+# Divider, left to right: name, first end, second end, segment length, segments. All
+# segments are 0.5 um wide at one pitch, so the three resistors match.
+RESISTORS = [
+    ("XRC", "cfoot", "trip", 41.0, 10),
+    ("XRA", "trip", "inp", 30.0, 4),
+    ("XRB", "inp", "vdd1", 36.3, 10),
+]
+# 1.4 um keeps the segments' salicide blocks 0.5 um apart (Sal.b)
+SEGMENT_PITCH = 1.4
+
+# MIM capacitors, side in um
+CAPACITORS = {
+    "XCIN": 11.0, "XCPAD": 41.0, "XCDC": 20.26, "XC3": 14.47, "XCT": 13.44, "XC1": 37.04,
+    "XC2A": 32.02, "XC2B": 32.02, "XCH3A": 21.39, "XCH3B": 21.39,
+    "XCDEC1": 44.67, "XCDEC2": 44.67,
+}
 
 # Metal3 track of each channel net; nets on one track must not overlap in x
 TRACKS = {
-    "inp": 0, "data_b": 0, "n1": 0,
-    "x1": 1, "en_b": 1, "gate": 1,
-    "foot": 2, "x2": 2, "pass": 2,
+    "cfoot": 0, "x1": 0, "rx_out": 0, "gate": 0,
+    "rx.en_b": 1, "trip": 1, "x2": 1, "nand_mid": 1, "pass": 1, "n1": 1,
+    "inp": 2, "data_b": 2,
     "en": 3, "drv_in": 3,
-    "rx_out": 4,
-    "data": 5,
-    "pass_b": 6,
-    "nand_mid": 7,
+    "stop": 4, "pass_b": 4,
+    "rfoot": 5, "ook.en_b": 5,
+    "rtop": 6, "data": 6,
 }
 
 LAYERS = {
@@ -79,10 +96,10 @@ VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 PAD = 0.29
 GRID = 0.005
-# Wide pitch and narrow tracks keep x1 and x2 light, because the receiver's duty at
-# slow_cold moves by several points for a few fF on either.
 TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.2
+# TopMetal1 needs 1.64 um between nets
+TOP_SPACE = 1.8
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -165,16 +182,23 @@ def pin(net, x, y, metal=2):
     pins.setdefault(net, []).append((x, y, metal))
 
 
-def mos(name, kind, w, l, fingers, drain, gate, source, x, rows):
-    """One transistor column; returns the x where the next one may start."""
-    cell = pcell(kind, {"w": w, "l": l, "ng": str(fingers)})
+def mos_cell(kind, w, l, fingers):
+    return pcell(kind, {"w": w, "l": l, "ng": str(fingers)})
+
+
+def mos(kind, w, l, fingers, drain, gate, source, x, pad_x, rows):
+    """One transistor at x with its gate contact at pad_x.
+
+    NMOS pins drop to the channel on Metal2 and PMOS pins on Metal4, so the two devices
+    of a column never meet on one metal."""
+    cell = mos_cell(kind, w, l, fingers)
     box = activ_box(cell, db.DTrans())
     if kind == "nmos":
-        inward, edge_y = 1, rows["nmos_bottom"] + box.height()
+        inward, edge_y, drop = 1, rows["nmos_bottom"] + box.height(), 2
         y = rows["nmos_bottom"] - box.bottom
         rail, rail_edge = "vss", rows["vss_top"]
     else:
-        inward, edge_y = -1, rows["pmos_top"] - box.height()
+        inward, edge_y, drop = -1, rows["pmos_top"] - box.height(), 4
         y = rows["pmos_top"] - box.top
         rail, rail_edge = "vdd1", rows["vdd1_bottom"]
     trans = db.DTrans(db.DVector(x - box.left, y))
@@ -183,40 +207,33 @@ def mos(name, kind, w, l, fingers, drain, gate, source, x, rows):
     stripes = shapes_of(cell, trans, 1)
     poly = shapes_of(cell, trans, "poly")
 
-    # gate contact beside the channel edge, set off to the right so that its drop to the
-    # channel couples little to the drain's
-    pad_x, pad_y = box.right + 1.0, edge_y + inward * 0.40
+    pad_y = edge_y + inward * 0.40
     for finger in poly:
         rect("poly", finger.left, edge_y, finger.right, edge_y + inward * 0.55)
     rect("poly", poly[0].left, edge_y + inward * 0.25, pad_x + 0.15, edge_y + inward * 0.55)
     square("cont", pad_x, pad_y, 0.16)
-    stack(pad_x, pad_y, 1, 2)
-    pin(gate, pad_x, pad_y)
+    stack(pad_x, pad_y, 1, drop)
+    pin(gate, pad_x, pad_y, drop)
 
-    # sources and drains: to the rail on Metal1, or up to Metal2 at the channel edge
+    # sources and drains: to the rail on Metal1, or a drop from every stripe
     via_y = edge_y - inward * 0.15
     for net, group in ((source, stripes[0::2]), (drain, stripes[1::2])):
-        if net == rail:
-            outer = box.bottom if kind == "nmos" else box.top
-            for stripe in group:
-                rect(1, stripe.left, rail_edge - inward * 0.1, stripe.right, outer + inward * 0.1)
-            continue
         for stripe in group:
+            if net == rail:
+                outer = box.bottom if kind == "nmos" else box.top
+                rect(1, stripe.left, rail_edge - inward * 0.1, stripe.right, outer + inward * 0.1)
+                continue
             rect(1, stripe.left - 0.05, via_y - 0.18, stripe.right + 0.05, via_y + 0.18)
-            square(VIAS[1], stripe.center().x, via_y, 0.19)
-            square(2, stripe.center().x, via_y, PAD)
-        if len(group) > 1:
-            wire(2, group[0].center().x, via_y, group[-1].center().x, via_y)
-        pin(net, group[0].center().x, via_y)
-    return pad_x + PAD / 2 + 0.6
+            stack(stripe.center().x, via_y, 1, drop)
+            pin(net, stripe.center().x, via_y, drop)
 
 
 def cap(name, x, y):
     """MIM capacitor with its Metal5 plate's lower left corner at (x, y)."""
     side = CAPACITORS[name]
-    place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x + 0.6, y + 0.6)
+    cell, trans = place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x + 0.6, y + 0.6)
     plate = db.DBox(x, y, x + side + 1.2, y + side + 1.2)
-    return plate, plate.enlarged(-0.78, -0.78)
+    return plate, shapes_of(cell, trans, 6)[0]
 
 
 def route(net, track_y):
@@ -232,7 +249,7 @@ def route(net, track_y):
 
 
 # ---------------------------------------------------------------- floor plan
-devices = RECEIVER + OOK + DRIVER
+devices = [device for device in RECEIVER + OOK + DRIVER if device is not FEED]
 nmos_height = max(float(w[:-1]) / n for _, k, w, _, n, *_ in devices if k == "nmos")
 pmos_height = max(float(w[:-1]) / n for _, k, w, _, n, *_ in devices if k == "pmos")
 track_count = max(TRACKS.values()) + 1
@@ -244,13 +261,32 @@ vdd1_top = rows["vdd1_bottom"] + 1.0
 
 # input capacitor at the left end of the row
 cin_plate, cin_top = cap("XCIN", 0, 0)
-label(6, "carrier", cin_top.center().x, cin_top.center().y)
 row_x0 = cin_plate.right + 2.0
 
-# receiver, OOK gate and driver, one column a device
+# receiver, OOK gate and driver, a column for each NMOS and the PMOS after it
+columns = []
+for device in RECEIVER + OOK + DRIVER:
+    last = columns[-1] if columns else FEED
+    if device is not FEED and last is not FEED and len(last) == 1 \
+            and (last[0][1], device[1]) == ("nmos", "pmos"):
+        last.append(device)
+    else:
+        columns.append(device if device is FEED else [device])
+
+# The feed is wide enough for the middle resistor's two ends to drop straight down.
+feed_width = 1.8 + SEGMENT_PITCH * (RESISTORS[1][4] - 1)
 x = row_x0
-for name, kind, w, l, fingers, drain, gate, source in devices:
-    x = mos(name, kind, w, l, fingers, drain, gate, source, x, rows)
+for column in columns:
+    if column is FEED:
+        feed_x, x = x, x + feed_width
+        continue
+    # one gate contact x for both devices, set off from the drains so that the gate's drop
+    # couples little to theirs
+    width = max(activ_box(mos_cell(*device[1:5]), db.DTrans()).width() for device in column)
+    pad_x = x + width + 1.0
+    for name, kind, *params in column:
+        mos(kind, *params, x, pad_x, rows)
+    x = pad_x + PAD / 2 + 0.6
 row_x1 = x
 
 # well: one NWell over the PMOS row and its ties under the vdd1 rail
@@ -258,6 +294,46 @@ rect("nwell", row_x0 - 0.5, rows["pmos_top"] - pmos_height - 0.8, row_x1, vdd1_t
 place("ntap1", {"w": f"{row_x1 - row_x0 - 0.5:.2f}u", "l": "1u"}, row_x0, rows["vdd1_bottom"])
 rect(1, row_x0 - 0.5, rows["vdd1_bottom"], row_x1, vdd1_top)
 label(1, "vdd1", row_x0, rows["vdd1_bottom"] + 0.5)
+
+# ---------------------------------------------------------------- divider
+# One array of segments above the row, ends down. XRA's two ends sit over the feed gap and
+# drop straight into the channel, and cfoot runs under the trip joint to come down between.
+res_y = vdd1_top + 2.0
+end_y = res_y + 0.61 - 0.28
+first_x = feed_x + 0.6 - SEGMENT_PITCH * RESISTORS[0][4]
+res_x, res_top, ends = first_x, res_y, {}
+for name, first, second, length, segments in RESISTORS:
+    if segments % 2:
+        raise SystemExit(f"{name} needs an even number of segments to end on one side")
+    place("rhigh", {"w": "0.5u", "l": f"{length}u", "NumberOfSegments": str(segments),
+                    "SegmentSpacing": f"{SEGMENT_PITCH}u"}, res_x + 0.2, res_y + 0.61)
+    ends.setdefault(first, []).append(res_x + 0.45)
+    ends.setdefault(second, []).append(res_x + 0.45 + SEGMENT_PITCH * (segments - 1))
+    res_x += SEGMENT_PITCH * segments
+    res_top = max(res_top, res_y + 1.22 + length)
+res_right = res_x
+
+for net in ("trip", "inp"):
+    left, right = ends[net]
+    rect(1, left - 0.23, end_y - 0.13, right + 0.23, end_y + 0.13)
+trip_x, inp_x = ends["trip"][1], ends["inp"][0]
+for net, drop_x in (("trip", trip_x), ("inp", inp_x)):
+    stack(drop_x, end_y, 1, 4)
+    pin(net, drop_x, end_y, 4)
+cfoot_x, cfoot_y = (trip_x + inp_x) / 2, end_y - 0.7
+stack(ends["cfoot"][0], end_y, 1, 2)
+wire(2, ends["cfoot"][0], end_y, ends["cfoot"][0], cfoot_y)
+wire(2, ends["cfoot"][0], cfoot_y, cfoot_x, cfoot_y)
+stack(cfoot_x, cfoot_y, 2, 4)
+pin("cfoot", cfoot_x, cfoot_y, 4)
+vdd_end = ends["vdd1"][0]
+rect(1, vdd_end - 0.23, vdd1_top - 0.1, vdd_end + 0.23, end_y)
+
+# input capacitor's bottom plate to the inp track
+inp_y = track0 + TRACKS["inp"] * TRACK_PITCH
+rect(5, cin_plate.right - 0.5, inp_y - 0.5, row_x0 - 0.5, inp_y + 0.5)
+stack(row_x0 - 0.9, inp_y, 4, 5)
+pin("inp", row_x0 - 0.9, inp_y, 4)
 
 # ---------------------------------------------------------------- switch
 # Two mirrored halves in one row. The gate strap runs under both on Metal1 and is fed
@@ -322,52 +398,6 @@ place("ptap1", {"w": f"{rail_right - row_x0 + 0.5:.2f}u", "l": "0.78u"}, row_x0 
 rect(1, row_x0 - 0.5, 0, rail_right, rows["vss_top"])
 label(1, "vss", row_x0, 0.5)
 
-# ---------------------------------------------------------------- output network, bottom strip
-cdc_plate, cdc_top = cap("XCDC", rail_right + 2.5, 0)
-rect(6, drains[0].left - 0.5, drain_y - 0.82, cdc_top.left + 1.0, drain_y + 0.82)
-label(6, "drain", box_a.center().x, drain_y)
-
-# trap: XCDC bottom plate up to XC3's top plate
-trap_x, trap_y = cdc_plate.right + 1.78, cdc_plate.center().y
-c3_plate, c3_top = cap("XC3", trap_x + 1.5, 0)
-rect(5, cdc_plate.right - 0.5, trap_y - 1.5, trap_x + 0.31, trap_y + 1.5)
-stack(trap_x, trap_y, 5, 6)
-rect(6, trap_x - 0.82, trap_y - 0.82, c3_top.left + 1.0, trap_y + 0.82)
-label(6, "trap", trap_x, trap_y)
-
-strip_top = max(cin_plate.top, cdc_plate.top, vdd1_top + 2.0)
-
-# ---------------------------------------------------------------- receiver resistors
-row_a = strip_top + 3.0
-# Ends of one net are joined on Metal2 and dropped to the channel once, on Metal4.
-res_y = vdd1_top + 2.0
-res_x, res_top, ends = row_x0, res_y, {}
-for name, first, second, w, length, segments in RESISTORS:
-    if segments % 2:
-        raise SystemExit(f"{name} needs an even number of segments to end on one side")
-    place("rhigh", {"w": w, "l": length, "NumberOfSegments": str(segments)}, res_x + 0.2, res_y + 0.61)
-    ends.setdefault(first, []).append(res_x + 0.45)
-    ends.setdefault(second, []).append(res_x + 0.45 + 2.0 * (segments - 1))
-    res_x += 2.0 * segments + 1.0
-    res_top = max(res_top, res_y + 1.22 + float(length[:-1]))
-end_y = res_y + 0.61 - 0.28
-for net, xs in ends.items():
-    if net == "vdd1":
-        for end_x in xs:
-            rect(1, end_x - 0.23, vdd1_top - 0.1, end_x + 0.23, end_y)
-        continue
-    for end_x in xs:
-        stack(end_x, end_y, 1, 2)
-    wire(2, xs[0], end_y, xs[-1], end_y)
-    stack(xs[-1], end_y, 2, 4)
-    pin(net, xs[-1], end_y, 4)
-
-# input capacitor's bottom plate to the inp track
-inp_y = track0 + TRACKS["inp"] * TRACK_PITCH
-rect(5, cin_plate.right - 0.5, inp_y - 0.5, row_x0 - 0.5, inp_y + 0.5)
-stack(row_x0 - 0.9, inp_y, 4, 5)
-pin("inp", row_x0 - 0.9, inp_y, 4)
-
 # ---------------------------------------------------------------- channel
 spans = {}
 for net, track in TRACKS.items():
@@ -385,12 +415,32 @@ for net in ("data", "en", "rx_out", "drv_in"):
     left, _ = spans[net][1]
     label(3, net, left, track0 + TRACKS[net] * TRACK_PITCH)
 
+# ---------------------------------------------------------------- drain and trap, right of the switch
+cdc_plate, cdc_top = cap("XCDC", rail_right + 2.5, 0)
+rect(6, drains[0].left - 0.5, drain_y - 0.82, cdc_top.left + 1.0, drain_y + 0.82)
+label(6, "drain", box_a.center().x, drain_y)
+strip_top = max(cin_plate.top, cdc_plate.top, vdd1_top + 2.0)
+row_a = strip_top + 3.0
+
+# XC3 and XCT stand over XCDC. The trap via sits above XCDC's plate, clear of the
+# drain on TopMetal1.
+c3_plate, c3_top = cap("XC3", cdc_plate.left, row_a)
+ct_plate, ct_top = cap("XCT", cdc_plate.left, c3_plate.top + 2.0)
+trap_x, trap_y = cdc_plate.left + 3.0, cdc_top.top + TOP_SPACE + 0.82
+if trap_y + 0.4 + 0.3 > c3_plate.bottom:
+    raise SystemExit("the trap via runs into XC3's plate")
+rect(5, trap_x - 1.0, cdc_plate.top - 0.5, trap_x + 1.0, trap_y + 0.4)
+stack(trap_x, trap_y, 5, 6)
+rect(6, trap_x - 0.82, trap_y - 0.82, trap_x + 0.82, c3_top.bottom + 1.0)
+rect(6, c3_top.left + 2.0, c3_top.top - 1.0, c3_top.left + 5.0, ct_top.bottom + 1.0)
+label(6, "trap", trap_x, trap_y)
+
 # ---------------------------------------------------------------- decoupling, row A
-dec1_plate, dec1_top = cap("XCDEC1", res_x + 2.0, row_a)
-dec2_plate, dec2_top = cap("XCDEC2", dec1_plate.right + 2.0, row_a)
-middle = dec1_plate.center().y
-rect(5, dec1_plate.right - 0.5, middle - 2.5, dec2_plate.left + 0.5, middle + 2.5)
-rect(6, dec1_top.right - 0.5, middle - 2.5, dec2_top.left + 0.5, middle + 2.5)
+dec1_plate, dec1_top = cap("XCDEC1", res_right + 2.0, row_a)
+if dec1_plate.right + 2.0 > ct_plate.left:
+    raise SystemExit("XCDEC1 runs into XC3 and XCT")
+ct_y = ct_plate.center().y
+rect(5, dec1_plate.right - 0.5, ct_y - 2.5, ct_plate.left + 0.5, ct_y + 2.5)
 
 # vss: Metal5 strap from XCDEC1's plate down to the rail
 vss_x, vdd_x = dec1_plate.left + 1.5, dec1_plate.left + 5.0
@@ -406,35 +456,56 @@ stack(vdd_x, vdd_y, 5, 6)
 rect(5, vdd_x - 1.0, rows["vdd1_bottom"] + 0.2, vdd_x + 1.0, vdd_y + 0.31)
 stack(vdd_x, rows["vdd1_bottom"] + 0.5, 1, 5)
 
-# ---------------------------------------------------------------- output network, rows B and C
-row_b = max(dec1_plate.top, res_top) + 3.0
-c2b_plate, c2b_top = cap("XC2B", 0, row_b)
-c2a_plate, c2a_top = cap("XC2A", c2b_plate.right + 2.0, row_b)
-c1_plate, c1_top = cap("XC1", dec2_plate.left, row_b)
-h2_y = c2b_plate.center().y
-rect(5, c2b_plate.right - 0.5, h2_y - 2.5, c2a_plate.left + 0.5, h2_y + 2.5)
-label(5, "h2", c2b_plate.right + 1.0, h2_y)
-rect(5, c1_plate.left + 2.0, dec2_plate.top - 0.5, c1_plate.left + 7.0, c1_plate.bottom + 0.5)
+# ---------------------------------------------------------------- carrier and decoupling, row B
+row_b = max(dec1_plate.top, res_top, ct_plate.top) + 2.0
+pad_plate, pad_top = cap("XCPAD", 0, row_b)
+dec2_plate, dec2_top = cap("XCDEC2", pad_plate.right + 2.0, row_b)
+label(6, "carrier", pad_top.center().x, pad_top.center().y)
 
-bus_y = max(c2b_plate.top, c2a_plate.top, c1_plate.top) + 4.0
+# carrier: TopMetal1 strap up the left edge from XCIN, clear of the divider
+rect(6, cin_top.left, cin_top.top - 1.0, cin_top.left + 4.0, pad_top.bottom + 1.0)
+if cin_top.left + 4.0 > first_x - 2.0:
+    raise SystemExit("the carrier strap runs over the divider")
+
+# XCDEC2 over XCDEC1 on both plates, XCPAD's vss plate beside it
+shared = (max(dec1_plate.left, dec2_plate.left) + 2.0, min(dec1_plate.right, dec2_plate.right) - 2.0)
+rect(5, shared[0], dec1_plate.top - 0.5, shared[1], dec2_plate.bottom + 0.5)
+rect(6, shared[0], dec1_top.top - 1.0, shared[1], dec2_top.bottom + 1.0)
+pad_y = pad_plate.center().y
+rect(5, pad_plate.right - 0.5, pad_y - 2.5, dec2_plate.left + 0.5, pad_y + 2.5)
+
+# third-harmonic short, stacked at the right end of row B
+h3a_plate, h3a_top = cap("XCH3A", dec2_plate.right + 2.0, row_b)
+h3b_plate, h3b_top = cap("XCH3B", h3a_plate.left, h3a_plate.top + 2.0)
+h3_x = h3a_plate.center().x
+rect(5, h3_x - 2.5, h3a_plate.top - 0.5, h3_x + 2.5, h3b_plate.bottom + 0.5)
+label(5, "h3", h3_x, h3a_plate.top + 1.0)
+
+# ---------------------------------------------------------------- output network, row C
+bus_y = max(pad_top.top, dec2_top.top, h3b_top.top) + TOP_SPACE + 1.5
 row_c = bus_y + 4.0
-h3a_plate, h3a_top = cap("XCH3A", 0, row_c)
-h3b_plate, h3b_top = cap("XCH3B", h3a_plate.right + 2.0, row_c)
-h3_y = h3a_plate.center().y
-rect(5, h3a_plate.right - 0.5, h3_y - 2.5, h3b_plate.left + 0.5, h3_y + 2.5)
-label(5, "h3", h3a_plate.right + 1.0, h3_y)
+c1_plate, c1_top = cap("XC1", 0, row_c)
+c2a_plate, c2a_top = cap("XC2A", c1_plate.right + 2.0, row_c)
+c2b_plate, c2b_top = cap("XC2B", c2a_plate.right + 2.0, row_c)
+h2_y = c2a_plate.center().y
+rect(5, c2a_plate.right - 0.5, h2_y - 2.5, c2b_plate.left + 0.5, h2_y + 2.5)
+label(5, "h2", c2a_plate.right + 1.0, h2_y)
+
+# XC1's vss plate down to XCPAD's, under the out bus
+rect(5, c1_plate.left + 2.0, pad_plate.top - 0.5, c1_plate.left + 7.0, c1_plate.bottom + 0.5)
 
 # out: TopMetal1 bus between rows B and C, and a strap down the right edge to XC3
-out_x = max(c3_plate.right, dec2_plate.right, c1_plate.right) + 2.0
+out_x = max(h3a_top.right, h3b_top.right, c2b_plate.right) + TOP_SPACE + 0.82
 rect(6, 0.78, bus_y - 1.5, out_x + 0.82, bus_y + 1.5)
 label(6, "out", out_x - 10.0, bus_y)
-for plate_top in (c2b_top, c2a_top, c1_top):
-    rect(6, plate_top.left + 2.0, plate_top.top - 1.0, plate_top.right - 2.0, bus_y)
-for plate_top in (h3a_top, h3b_top):
+for plate_top in (c1_top, c2a_top, c2b_top):
     rect(6, plate_top.left + 2.0, bus_y, plate_top.right - 2.0, plate_top.bottom + 1.0)
+rect(6, h3b_top.left + 2.0, h3b_top.top - 1.0, h3b_top.right - 2.0, bus_y)
 out_y = c3_plate.center().y
 rect(5, c3_plate.right - 0.5, out_y - 1.5, out_x + 0.31, out_y + 1.5)
 stack(out_x, out_y, 5, 6)
 rect(6, out_x - 0.82, out_y - 0.82, out_x + 0.82, bus_y)
+h3a_y = h3a_plate.center().y
+rect(6, h3a_top.right - 1.0, h3a_y - 2.0, out_x, h3a_y + 2.0)
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/stadua_core.gds")

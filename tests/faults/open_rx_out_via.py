@@ -1,5 +1,5 @@
-# Deliberate test bug: drops the Via2 that joins the transmission gate's PMOS to the
-# rx_out track, so that the PMOS's source is left open. It damages the built GDS in
+# Deliberate test bug: drops the Via3 that joins the transmission gate's PMOS to the
+# rx_out track, so that the PMOS's drain is left open. It damages the built GDS in
 # place, and is only ever run on the sign-off's copy of the project.
 import sys
 
@@ -14,10 +14,11 @@ metal3.merge()
 labels = [t.text for t in top.shapes(layout.layer(30, 25)).each() if t.text.string == "rx_out"]
 track = metal3.interacting(db.Region(db.Box(labels[0].x - 1, labels[0].y - 1, labels[0].x + 1, labels[0].y + 1)))
 
-# the rightmost via on the track lands on XMPPASS, the last device on rx_out
-vias = top.shapes(layout.layer(29, 0))
+# PMOS drains come down on Metal4, so their vias to the track are Via3, and the rightmost
+# lands on XMPPASS, the last PMOS on rx_out
+vias = top.shapes(layout.layer(49, 0))
 on_track = [s for s in vias.each() if track.interacting(db.Region(s.bbox())).count()]
 if len(on_track) < 2:
-    raise SystemExit(f"found {len(on_track)} vias on rx_out")
+    raise SystemExit(f"found {len(on_track)} PMOS vias on rx_out")
 vias.erase(max(on_track, key=lambda s: s.bbox().center().x))
 layout.write(gds)
