@@ -17,6 +17,8 @@ namespace eval blocks {
     variable supplies {stadua_rx vdd1_rx stadua_ook vdd1_ook stadua_driver vdd1_driver}
     # levels flattened into the top of the deck
     variable flattened {stadua_tx stadua_core}
+    # printed with the figures; it holds no '=', so it is not read as one
+    variable netlist_note "blocks runs on the leaf schematics, because the extracted core holds no leaf subcircuits"
 }
 
 proc blocks::read_text {path} {
@@ -221,6 +223,7 @@ if {[report::is_main]} {
         set folder [efficiency::corner_dir]
         set deck [file join $folder blocks.sp]
         blocks::write_deck $deck
+        puts $blocks::netlist_note
         file delete [file join $folder blocks.raw]
         cd $folder
         report::print [blocks::measure [spice::run blocks] \

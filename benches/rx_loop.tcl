@@ -7,6 +7,8 @@ source [file join $root meas spice.tcl]
 
 namespace eval rx_loop {
     variable sweep "dec 40 1k 10G"
+    # printed with the figures; it holds no '=', so it is not read as one
+    variable netlist_note "rx_loop runs on the leaf schematics, because the extracted core holds no leaf subcircuits"
 }
 
 proc rx_loop::fail {message} {
@@ -162,6 +164,7 @@ if {[report::is_main]} {
         set header [rx_loop::environment SIGNOFF_HEADER]
         set netlist [rx_loop::environment SIGNOFF_NETLIST]
         cd [rx_loop::environment SIGNOFF_DIR]
+        puts $rx_loop::netlist_note
 
         set channel [open $netlist r]
         set cells [read $channel]

@@ -447,5 +447,10 @@ test blocks-8 {a block cell without a vdd1 port} -body {
     write_blocks_deck $folder
 } -returnCodes error -match glob -result {stadua_ook in * has no vdd1 port}
 
+test netlist-note-1 {the leaf-schematic lines of rx_loop and blocks are no figures} -body {
+    list [string first = $rx_loop::netlist_note] [string match "rx_loop runs on the leaf schematics*" $rx_loop::netlist_note] \
+        [string first = $blocks::netlist_note] [string match "blocks runs on the leaf schematics*" $blocks::netlist_note]
+} -result {-1 1 -1 1}
+
 file delete -force $scratch
 cleanupTests
