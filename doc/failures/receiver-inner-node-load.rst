@@ -32,3 +32,7 @@ the extracted duty is 43.2% at typical, 35.3% at slow_cold and 42.7% at fast_hot
 takes slow_cold to 22%, and one more on x2 stops the gate. In the whole stage on the
 extracted core, slow_cold gives -24.96 dBm and 9.87% global efficiency, so two binding rows
 fail there. The receiver must be resized with at least 10 fF on x1 and x2 (runs/layout-core.md).
+
+The replica-biased receiver that replaced this one was redrawn with 11.0 fF on x1 and 4.6 fF on
+x2, and its extracted duty stays within 0.7 points of its schematic at the three corners
+(runs/layout-core.md).

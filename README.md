@@ -63,6 +63,40 @@ VDD1 power fell from 32.9 to 31.4 uW at typical and from 55.1 to 48.1 uW at fast
 
 The duty with the nominal carrier sits near the top of the 37 to 43% that the receiver aims for, and some mismatch samples reach 44%. It is set there because output power with the carrier 3 dB low at slow_cold has only 0.13 dB of margin. The offset that sets the duty costs 3.2 points of it at typical and 4.3 at the slow corners when the carrier falls by 3 dB, and with the present network slow_cold needs about 37.2% to reach -22 dBm.
 
+## Layout
+
+![stadua_core as drawn](doc/stadua_core_layout.png)
+
+The core is drawn by layout/stadua_core.py from the kit's PCells. `make layout` writes build/layout/stadua_core.gds, which is never committed. The core measures 117.5 by 164.5 um (19,327 um2).
+
+The receiver, OOK gate and driver share one row along the bottom edge. The NMOS devices sit on the vss rail, the PMOS devices hang from the vdd1 rail, and their nets run on seven Metal3 tracks in between. Each NMOS shares a column with the PMOS listed after it in the script's tables, for example the two devices of an inverter. NMOS pins drop to their tracks on Metal2 and PMOS pins on Metal4, so the two devices of a column never meet on one metal. The script uses the schematic's net names, except that the receiver's and the OOK gate's inner en_b are kept apart as rx.en_b and ook.en_b.
+
+In the receiver, the replica unit and the four signal units stand side by side in one orientation. The divider is one array of 0.5 um rhigh segments at a 1.4 um pitch just above the row, with XRC, XRA and XRB side by side. XRA lies over a gap in the row next to the replica, so trip and inp drop from its two ends straight into the channel, and cfoot comes down between them. XCIN sits at the left end of the row and reaches the inp track on Metal5.
+
+The switch's two halves are mirrored in one row right of the driver, inside a ring of substrate ties, with the gate strap fed from both ends. XCDC stands right of the switch, with XC3 and XCT above it. XCDEC1 lies above the row, right of the divider. XCPAD, XCDEC2 and XCH3A under XCH3B form the next row. out is a TopMetal1 bus between that row and the top one (XC1 and the two halves of XC2), with a strap down the right edge to XC3. The carrier runs up the left edge from XCIN to XCPAD on TopMetal1. Every device, resistor and capacitor is a table at the top of the script, and a new net needs a track in TRACKS.
+
+Every port is labelled in the top cell, and so are three inner nets that benches probe.
+
+| Net | Label |
+|---|---|
+| vdd1, vss | Metal1 rails of the row |
+| carrier | TopMetal1, top plate of XCPAD |
+| data, en, drv_in, rx_out | Metal3 tracks |
+| gate | Metal1 gate strap of the switch |
+| drain, trap, out | TopMetal1 |
+| h2, h3 | Metal5, between the bottom plates of the two halves of XC2 and of XCH3 |
+
+signoff/stadua_core.toml judges the drawn core on its own: DRC, LVS, capacitance extraction, the switch gate duty from benches/core.sp on the extracted netlist, and a planted fault. The fault removes the Via3 that joins the transmission gate's PMOS to the rx_out track, and LVS must catch it. In the last `signoff run signoff/stadua_core.toml -j 2`, DRC took 11 s, LVS and extraction 1 s each, the bench 73 s for three corners and the whole run 75 s.
+
+| Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Switch gate duty, extracted core (core.duty_pct) | 35 to 45% | 42.46 | 42.17 | 41.58 |
+| Switch gate duty, schematic | | 42.78 | 42.90 | 41.71 |
+
+The extracted wiring puts 11.0 fF on x1, 4.6 fF on x2, 7.5 fF on rx_out, 15.9 fF on inp and 5.6 fF on trip. The replica-biased receiver loses less than 1 point of duty to it, where the first receiver lost 9 points at slow_cold to about as much (doc/failures/receiver-inner-node-load.rst).
+
+signoff/stadua.toml lists stadua_core with its layout and parasitics = "c", so every deck that includes the core runs on the extracted netlist. The leaf cells are listed beside it, because rx_loop and blocks rewrite the leaf cells' netlists. Those two benches run on the leaf schematics, since the extracted core holds no leaf subcircuits, and each prints a line that says so. On the extracted core, cw gives -18.96 dBm, 22.55% global efficiency and 30.78 uW of VDD1 at typical, against -18.85 dBm, 25.05% and 26.02 uW on the schematic. The figures at the other corners are in runs/layout-core.md.
+
 ## Set-up
 
 Two commands do all of the set-up on a machine with the tools below.
