@@ -64,8 +64,8 @@ DRIVER = [
 # segments are 0.5 um wide at one pitch, so the three resistors match.
 RESISTORS = [
     ("XRC", "cfoot", "trip", 41.0, 10),
-    ("XRA", "trip", "inp", 30.0, 4),
-    ("XRB", "inp", "vdd1", 36.3, 10),
+    ("XRA", "trip", "inp", 35.0, 4),
+    ("XRB", "inp", "vdd1", 34.3, 10),
 ]
 # 1.4 um keeps the segments' salicide blocks 0.5 um apart (Sal.b)
 SEGMENT_PITCH = 1.4
