@@ -11,8 +11,8 @@ TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks
 
 all: sim
 
-# whole stage at typical, one bench after another
-sim:
+# whole stage at typical on the drawn core, one bench after another
+sim: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		$(SIGNOFF) sim signoff/stadua.toml $$bench --corner typical --samples 0 --out build/signoff/sim.$$bench || exit 1; \
 	done
@@ -44,7 +44,7 @@ test: layout
 CROSSINGS := fast_hot_low_supply slow_hot typical_cold_high_cap fast_cold slow_cold_low_res fast_hot_high_res fast_hot_low_cap_high_vdd2
 CROSSING_BENCHES := cw startup network
 
-crossings:
+crossings: layout
 	@mkdir -p runs/crossings
 	@for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
