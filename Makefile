@@ -30,15 +30,18 @@ picture: doc/stadua_core_layout.png
 doc/stadua_core_layout.png: $(GDS) layout/plot.py
 	$(PYTHON) layout/plot.py $(GDS) $@
 
-# measurement tests, then every configuration, then what is still open
+# measurement tests, then every configuration, then what is still open. Every
+# configuration runs even when an earlier one fails, and any failure fails the target.
 test: layout
 	tclsh tests/all.tcl
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # crossings outside the locked corners, recorded under runs/crossings
 CROSSINGS := fast_hot_low_supply slow_hot typical_cold_high_cap fast_cold slow_cold_low_res fast_hot_high_res fast_hot_low_cap_high_vdd2

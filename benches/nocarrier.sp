@@ -22,7 +22,9 @@ Rload out 0 50
 
 * The input drifts from its precharge to the idle bias within about 0.5 us, and the
 * last 500 ns are averaged.
-.save v(en) v(xtx.xcore.xrx.inp) v(xtx.xcore.gate) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)
+* The receiver input is xrx.inp on the schematic and xrx_inp on the extracted
+* core; ngspice drops the name that does not exist and the measurement takes the other.
+.save v(en) v(xtx.xcore.xrx.inp) v(xtx.xcore.xrx_inp) v(xtx.xcore.gate) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)
 .control
 set filetype=ascii
 tran 20p 2u 0 20p

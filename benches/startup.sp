@@ -24,7 +24,9 @@ Rload out 0 50
 * 0.2 to 0.4 Mohm into C_in, ready within 470 ns at every locked corner, so 1.5 us
 * leaves the last 20 periods for the final bias. A ready time past about 740 ns
 * cannot be shown in this run and fails the measurement.
-.save v(en) v(xtx.xcore.xrx.inp) v(xtx.xcore.gate) i(vvdd2)
+* The receiver input is xrx.inp on the schematic and xrx_inp on the extracted
+* core; ngspice drops the name that does not exist and the measurement takes the other.
+.save v(en) v(xtx.xcore.xrx.inp) v(xtx.xcore.xrx_inp) v(xtx.xcore.gate) i(vvdd2)
 .control
 set filetype=ascii
 tran 20p 1.5u 0 20p

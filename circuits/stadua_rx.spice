@@ -11,8 +11,8 @@ XMNE en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * replica
 * One unit of the signal inverter, gate tied to drain, so trip sits at the unit's trip point.
-* XMPR1 and XMNR1 must match XMPS1..4 and XMNS1..4: same sizes, placed side by side in one
-* orientation. Header and footer switch the replica off while en is low.
+* XMPR1 and XMNR1 must match the fingers of XMPS1, XMPS2, XMNS1 and XMNS2: same finger sizes,
+* placed side by side in one orientation. Header and footer switch the replica off while en is low.
 XMHR rtop en_b vdd1 vdd1 sg13_lv_pmos w=0.6u l=0.13u
 XMPR1 trip trip rtop vdd1 sg13_lv_pmos w=1.2u l=0.26u
 XMNR1 trip trip rfoot vss sg13_lv_nmos w=0.3u l=0.26u
@@ -31,15 +31,14 @@ XMFC cfoot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 * signal inverter, four replica units
 * The shared header is wide because it carries the edge current of all four units. At 3 um
 * the inverter's duty at slow_cold fell by 1.2 points.
+* Each device is two fingers of the replica's width about one shared drain. Drawn as four
+* single-finger units, x1 carried 11.0 fF of wiring, 3.1 fF of it to inp, and the gate
+* stopped switching with the carrier 3 dB low at slow_cold (doc/failures/signal-drain-wiring.rst).
 XMHS stop en_b vdd1 vdd1 sg13_lv_pmos w=6u l=0.13u
-XMPS1 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
-XMNS1 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
-XMPS2 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
-XMNS2 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
-XMPS3 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
-XMNS3 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
-XMPS4 x1 inp stop vdd1 sg13_lv_pmos w=1.2u l=0.26u
-XMNS4 x1 inp vss vss sg13_lv_nmos w=0.3u l=0.26u
+XMPS1 x1 inp stop vdd1 sg13_lv_pmos w=2.4u l=0.26u ng=2
+XMNS1 x1 inp vss vss sg13_lv_nmos w=0.6u l=0.26u ng=2
+XMPS2 x1 inp stop vdd1 sg13_lv_pmos w=2.4u l=0.26u ng=2
+XMNS2 x1 inp vss vss sg13_lv_nmos w=0.6u l=0.26u ng=2
 
 * buffers to the OOK gate and driver
 * PMOS at 0.13 um and NMOS at 0.26 um, about 2.2 to 1 in width, are balanced at typical. The

@@ -22,14 +22,12 @@ RECEIVER = [
     # replica and signal units: one size, side by side, one orientation
     ("XMNR1", "nmos", "0.3u", "0.26u", 1, "trip", "trip", "rfoot"),
     ("XMPR1", "pmos", "1.2u", "0.26u", 1, "trip", "trip", "rtop"),
-    ("XMNS1", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
-    ("XMPS1", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
-    ("XMNS2", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
-    ("XMPS2", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
-    ("XMNS3", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
-    ("XMPS3", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
-    ("XMNS4", "nmos", "0.3u", "0.26u", 1, "x1", "inp", "vss"),
-    ("XMPS4", "pmos", "1.2u", "0.26u", 1, "x1", "inp", "stop"),
+    # each signal device is two replica fingers about one shared drain, which halves x1's
+    # drops, its junction and its coupling to the gate's drop
+    ("XMNS1", "nmos", "0.6u", "0.26u", 2, "x1", "inp", "vss"),
+    ("XMPS1", "pmos", "2.4u", "0.26u", 2, "x1", "inp", "stop"),
+    ("XMNS2", "nmos", "0.6u", "0.26u", 2, "x1", "inp", "vss"),
+    ("XMPS2", "pmos", "2.4u", "0.26u", 2, "x1", "inp", "stop"),
     ("XMN2", "nmos", "0.55u", "0.26u", 1, "x2", "x1", "vss"),
     ("XMP2", "pmos", "1.2u", "0.13u", 1, "x2", "x1", "vdd1"),
     ("XMN3", "nmos", "1.35u", "0.26u", 1, "rx_out", "x2", "vss"),
@@ -339,7 +337,11 @@ pin("inp", row_x0 - 0.9, inp_y, 4)
 # Two mirrored halves in one row. The gate strap runs under both on Metal1 and is fed
 # at both ends, the drain bar runs over both, and ptap bars ring them.
 sw_y = 3.0
-ring_left = row_x1 + 1.0
+# XCDEC1 stands right of the divider and XCT right of it over XCDC, so the ring starts far
+# enough right for them however long the row is. The ring spans 4.98 um and two halves.
+switch_width = activ_box(pcell("nmos", {"w": "16u", "l": "0.13u", "ng": "8"}), db.DTrans()).width()
+dec1_right = res_right + 2.0 + CAPACITORS["XCDEC1"] + 1.2
+ring_left = max(row_x1 + 1.0, dec1_right + 2.5 - 2.5 - 0.78 - (4.98 + 2 * switch_width))
 half_a = ring_left + 0.78 + 1.6
 cell, trans = place("nmos", {"w": "16u", "l": "0.13u", "ng": "8"}, half_a, sw_y)
 box_a = activ_box(cell, trans)

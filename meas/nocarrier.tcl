@@ -35,7 +35,7 @@ proc nocarrier::measure {path vdd vdd2} {
     # settled input
     # We take the input's spread across the window rather than its two ends,
     # because a ringing input can come back to the same value at both ends.
-    set input [rawfile::vector $run v(xtx.xcore.xrx.inp)]
+    set input [rawfile::one_of $run {v(xtx.xcore.xrx.inp) v(xtx.xcore.xrx_inp)}]
     set drift [expr {[waveform::maximum $time $input $window] - [waveform::minimum $time $input $window]}]
     if {abs($drift) > $drift_tolerance} {
         efficiency::fail "receiver input still moves [format %.1f [expr {1e3 * $drift}]] mV over the averaging window"

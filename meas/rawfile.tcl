@@ -152,6 +152,23 @@ proc rawfile::vector {run name} {
     return [dict get $run vectors $key]
 }
 
+# The one vector that the run holds under any of the given names. A node inside
+# the core keeps its hierarchical name on the schematic but is flattened by
+# extraction (xrx.inp becomes xrx_inp), so a bench saves both and exactly one
+# of them must be found.
+proc rawfile::one_of {run names} {
+    set found {}
+    foreach name $names {
+        if {[dict exists $run vectors [string tolower $name]]} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] != 1} {
+        fail [dict get $run path] "holds [llength $found] of the vectors [join $names {, }], not one (it holds [join [dict get $run names] {, }])"
+    }
+    return [vector $run [lindex $found 0]]
+}
+
 # Time axis of a transient, checked to rise strictly
 proc rawfile::time {run} {
     set time [vector $run time]

@@ -106,7 +106,7 @@ proc startup::measure {path vdd} {
     set t_enable [lindex $edges 0]
 
     # receiver input and its final bias
-    set input [rawfile::vector $run v(xtx.xcore.xrx.inp)]
+    set input [rawfile::one_of $run {v(xtx.xcore.xrx.inp) v(xtx.xcore.xrx_inp)}]
     lassign [periods $time $input $t_enable $period $level] input_means
     set count [llength $input_means]
     if {$count < $final_periods + $gate_periods} {

@@ -56,6 +56,26 @@ test startup-9 {gate not saved} -body {
     startup::measure [run_deck startup_gate {{v(xtx.xcore.gate) i(vvdd2)} i(vvdd2)}] 0.8
 } -returnCodes error -match glob -result {*no vector 'v(xtx.xcore.gate)'*}
 
+test startup-11 {input under its extracted name gives the same figures} -body {
+    set schematic [startup::measure [run_deck startup_gate] 0.8]
+    set extracted [startup::measure [edited_copy [run_deck startup_gate] extracted {
+        string map {v(xtx.xcore.xrx.inp) v(xtx.xcore.xrx_inp)} $text
+    }] 0.8]
+    expr {$schematic eq $extracted}
+} -result 1
+
+test startup-12 {input saved under neither name} -body {
+    startup::measure [edited_copy [run_deck startup_gate] unnamed {
+        string map {v(xtx.xcore.xrx.inp) v(xtx.xcore.other)} $text
+    }] 0.8
+} -returnCodes error -match glob -result {*holds 0 of the vectors v(xtx.xcore.xrx.inp), v(xtx.xcore.xrx_inp), not one*}
+
+test startup-13 {input saved under both names} -body {
+    startup::measure [edited_copy [run_deck startup_gate] both {
+        string map {v(xtx.xcore.gate) v(xtx.xcore.xrx_inp)} $text
+    }] 0.8
+} -returnCodes error -match glob -result {*holds 2 of the vectors*}
+
 test startup-10 {VDD2 source written the other way round} -body {
     startup::measure [run_deck startup_gate {{Vvdd2 vdd2 0 0.25} {Vvdd2 0 vdd2 -0.25}}] 0.8
 } -returnCodes error -match glob -result {VDD2 delivers no mean current*}
@@ -97,6 +117,14 @@ test nocarrier-8 {higher gate level early or late, a gate spike before en ignore
         [dict get [nocarrier::measure [run_deck idle_supplies [list $gate {pwl(0 0 4n 0 5n 0.8 6n 0 30n 0 35n 0.3 60n 0.3 65n 0.2)}]] 0.8 0.25] gate_max_pct] \
         [dict get [nocarrier::measure [run_deck idle_supplies [list $gate {pwl(0 0 4n 0 5n 0.8 6n 0 30n 0 35n 0.2 600n 0.2 605n 0.3)}]] 0.8 0.25] gate_max_pct]
 } -match glob -result {37.5* 37.5*}
+
+test nocarrier-9 {input under its extracted name gives the same figures} -body {
+    set schematic [nocarrier::measure [run_deck idle_supplies] 0.8 0.25]
+    set extracted [nocarrier::measure [edited_copy [run_deck idle_supplies] extracted {
+        string map {v(xtx.xcore.xrx.inp) v(xtx.xcore.xrx_inp)} $text
+    }] 0.8 0.25]
+    expr {$schematic eq $extracted}
+} -result 1
 
 test script-1 {the startup script prints no figure for an input that never settles} -body {
     set folder [file join $scratch script_startup]
