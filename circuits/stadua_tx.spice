@@ -12,7 +12,8 @@ XLIN carrier carrier_pad coil l=88n
 
 * off-chip coils
 * L_ch also resonates about 0.1 pF of switch, strap and pad on the drain. At 300 nH the drain
-* is 16 to 22 degrees inductive at f0, so it has swung low before the switch turns on.
+* is 21 to 28 degrees inductive at f0 at the five corners (network bench), so it has swung low
+* before the switch turns on.
 XLCH drain vdd2 coil l=300n
 XL3 trap tank coil l=53n
 XL1 tank vss coil l=59n

@@ -29,7 +29,9 @@ the port side a low-pass section (the capacitance at out across the tap, L_4 in 
 about 2.6 and 1.8. The tap now carries about 0.3 to 0.4 of the drain voltage at about 70 degrees from
 it, so a common rise of every MIM capacitor raises the drain resistance through the tap about as
 much as it lowers it through C_dc, and the same holds for the susceptance. L_ch went to 300 nH to
-put the drain 16 to 22 degrees inductive. The network bench now reads 1869 to 1894 ohm at +16 to
-+22 degrees at both corners, drain efficiency is 40.9 to 48.4% with the present receiver, and
-the capacitor corner moves output power by about 0.3 dB. The attempts are in
+put the drain 16 to 22 degrees inductive. At that fix the network bench read 1869 to 1894 ohm at
++16 to +22 degrees at both corners, drain efficiency was 40.9 to 48.4% with the receiver of the
+time, and the capacitor corner moved output power by about 0.3 dB. On the drawn core the network
+bench reads 1657 to 1849 ohm at +21 to +26 degrees and drain efficiency is 46.2 to 50.8%
+(runs/figures/extracted). The attempts are in
 runs/output-network.md.

@@ -34,6 +34,6 @@ L_ch       typical DE   typical on    fast_hot DE    fast_hot on
 190 nH     40.9%        281 mV        31.7%          447 mV
 ========== ============ ============= ============== ==============
 
-"On" is the drain voltage at switch turn-on. The network bench now reads -20 degrees at
-typical. Going further (185 nH) helps fast_hot again but lets the drain ring below ground before
+"On" is the drain voltage at switch turn-on. The network bench then read -20 degrees at
+typical; the later network of doc/failures/capacitor-corner-drain-phase.rst leaves it inductive. Going further (185 nH) helps fast_hot again but lets the drain ring below ground before
 turn-on at slow_cold, where drain efficiency then drops to about 32%.

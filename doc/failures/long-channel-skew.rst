@@ -40,3 +40,6 @@ receiver now uses L of 0.5 um (NMOS) and 0.26 um (PMOS), which gives about ten t
 slow_cold current of minimum-length devices and cuts the spread from slow_cold to fast_hot to
 about 4x. A skewed stage needs a DC sweep against the receiver's idle level at all three
 corners before its sizing is trusted.
+
+The receiver of this note was later replaced by the replica-biased one of
+runs/receiver-margin.md, whose bias does not rest on device skew.

@@ -23,6 +23,7 @@ Fix
 The port now hangs on L_4 (51 nH) from the tap at out, and the capacitance at the tap shunts the
 harmonics before L_4, which makes a second-order low-pass toward the load. The trap L_3 C_3 was
 moved from 945 MHz to about 1.2 GHz, where it holds back the 4th, and the 945 MHz short at the tap
-now takes H3. The network's transfer from 4f0 to 10f0 is now at most -34.5 dB against f0, and
-H4 to H10 at the load at most -43.5 dBc with the present receiver and -46.1 dBc with a 40% gate
-duty. The row upper_harmonics (cw.h4_10_dbc, at most -30 dBc) holds it.
+now takes H3. At that fix the network's transfer from 4f0 to 10f0 was at most -34.5 dB against
+f0 on the schematic, and H4 to H10 at the load at most -43.5 dBc with the receiver of the time
+and -46.1 dBc with a 40% gate duty. On the drawn core they are -32.7 dB and -43.7 dBc at worst
+(runs/figures/extracted). The row upper_harmonics (cw.h4_10_dbc, at most -30 dBc) holds it.

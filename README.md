@@ -5,63 +5,79 @@ Stadua is the 315 MHz OOK transmitter output stage of a body-area sensor radio o
 ## Block diagram
 
 ```
-                    +------------------------- stadua_core -------------------------------+
-                    |                                                                     |
- carrier -- L_in ---+-- pad -- stadua_rx -- rx_out -- stadua_ook -- drv_in --             |
-                    |    C_pad     ^ en                  ^ data, en               |       |
-                    |                                         stadua_driver -- gate       |
-                    |                                                          |          |
-                    |                                                   stadua_switch     |
-                    |                                                          |          |
-                    |                                                        drain -------+-- L_ch -- VDD2
-                    |                                                         C_dc        |
-                    |                                                        trap --------+-- L_3 --+
-                    |                                                         C_3         |         |
-                    |                                                        out ---------+---------+-- L_1 -- ground
-                    |                                                         C_1         |         +-- 50 ohm load
-                    |                                  out -- C_2 -- h2 ------------------+-- L_2 -- ground
-                    |                                  out -- C_h3 - h3 ------------------+-- L_h3 - ground
-                    +---------------------------------------------------------------------+
+                +---------------------------- stadua_core -----------------------------+
+                |                                                                      |
+ carrier - L_in +- carrier - C_in - stadua_rx - rx_out - stadua_ook - drv_in -         |
+                |  C_pad                ^ en               ^ data, en        |         |
+                |                                          stadua_driver - gate        |
+                |                                                            |         |
+                |                                                     stadua_switch    |
+                |                                                            |         |
+                |                                                          drain ------+- L_ch - VDD2
+                |                                                           C_dc       |
+                |                                                          trap -------+- L_3 -+
+                |                                                     C_t   C_3        |       |
+                |                                                     vss  out --------+-------+- L_1 - ground
+                |                                                           C_1        |       +- L_4 - 50 ohm port
+                |                                  out - C_2 - h2 ---------------------+- L_2 - ground
+                |                                  out - C_h3 - h3 --------------------+- L_h3 - ground
+                +----------------------------------------------------------------------+
 ```
 
-An off-chip coil L_in (88 nH) and an on-chip capacitor C_pad (2.5 pF) step the -10 dBm carrier up to about 0.6 V at the pad, with a loaded Q of about 2.8, so the capacitor corner moves the gain little. The receiver couples it through C_in into an inverter whose input sits about 0.1 V above its own trip point. That bias comes from a replica of the same inverter units through a resistor divider toward VDD1, so the inverter's output is high for about 43% of each period and low without a carrier. Two inverters then square the pulse for the OOK gate. While en is low the receiver draws no bias current, its input is precharged to VDD1 and rx_out is low. The OOK gate passes it to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter pair drives the NMOS switch with a duty cycle of about 42%. The choke L_ch and the DC block C_dc form a high-pass L-section that steps the 50 ohm load up to about 2.5 kohm at the drain. The trap L_3 C_3 opens the drain at the third harmonic, and two series-resonant shorts at out (630 and 945 MHz) keep the harmonics out of the load. The coils are off-chip lumped models with a Q of 15.
+An off-chip coil L_in (88 nH) and an on-chip capacitor C_pad (2.5 pF) step the -10 dBm carrier up to about 0.6 V at the pad, with a loaded Q of about 2.8, so the capacitor corner moves the gain little. The receiver couples it through C_in (0.18 pF) into an inverter whose input sits about 0.12 V above its own trip point. That bias comes from a replica of the same inverter units through a resistor divider toward VDD1 (ratio 0.29), so the inverter's output is high for about 41% of each period and low without a carrier. Two inverters then square the pulse for the OOK gate. While en is low the receiver draws no bias current, its input is precharged to VDD1 and rx_out is low. The OOK gate passes rx_out to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter pair drives the NMOS switch. The choke L_ch (300 nH) and the DC block C_dc form a high-pass section that leaves the drain about 1.7 to 1.85 kohm and 21 to 28 degrees inductive at f0, so the drain has swung low before the switch turns on. The trap L_3 C_3 with C_t to ground holds the drain low at 2f0 and high at 3f0 at both capacitor corners. out is a tap at about 240 ohm, set by C_1 and L_1, and the off-chip L_4 (51 nH) steps it down to the 50 ohm port as a low-pass section, which keeps the harmonics from 4f0 up out of the load. Two series-resonant shorts at out (630 and 945 MHz) take the second and third harmonics to ground. The coils are off-chip lumped models with a Q of 15; the pad loads are 50 fF each in stadua_tx.
 
 ## Results
 
-All figures below come from the schematic (circuits/, with estimated wire loads and pad loads), from `signoff sim signoff/stadua.toml BENCH --corner CORNER` run once for each bench and corner. The commands and the mismatch runs are kept in runs/receiver-margin.md. The core is not drawn yet, so no figure comes from an extracted layout, and the behavioural model is not built yet. The corners sc_hc and fh_lc are slow_cold_high_cap and fast_hot_low_cap.
+Each cell gives the figure on the extracted core first and on the schematic second. The extracted figures are from `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out build/signoff/e_BENCH_CORNER`, which runs the same configured netlists, extracted core and seeds as `signoff run` in CI; the schematic figures from the same command with `--schematic` (`--out build/signoff/s_BENCH_CORNER`). Both are of commit 4287ae8's circuits and layout, one bench at one corner a command, and the printed lines are kept in runs/figures and copied into this table. rx_loop and blocks rewrite the leaf cells' netlists, which the extracted core does not hold, so they run on the leaf schematics in both cases and print a line that says so; their rows show one figure. The margin is the distance to the nearer edge of the row at the corner where it is least, extracted first. sc_hc and fh_lc are slow_cold_high_cap and fast_hot_low_cap.
 
-| Figure | Limit | typical | slow_cold | sc_hc | fast_hot | fh_lc |
-|---|---|---|---|---|---|---|
-| Output power (cw.pout_dbm) | -22 to -18 dBm | -19.29 | -21.20 | -20.15 | -18.27 | -20.18 |
-| Output power, carrier 3 dB low (cw_weak.pout_dbm) | -22 to -18 dBm | -19.43 | -21.87 | -20.76 | -18.34 | -20.32 |
-| Drain efficiency (cw.de_pct) | at least 30% | 39.3 | 41.4 | 31.6 | 32.7 | 43.0 |
-| Global efficiency (cw.ge_pct) | at least 10% (18% stretch at typical) | 19.2 | 17.3 | 17.0 | 15.9 | 14.0 |
-| 2nd harmonic (cw.h2_dbc) | at most -30 dBc | -52.8 | -44.6 | -37.5 | -39.2 | -47.2 |
-| 3rd harmonic (cw.h3_dbc) | at most -30 dBc | -80.5 | -56.2 | -57.2 | -53.5 | -49.9 |
-| Supply power while on (cw.p_on_uw) | at most 150 uW at typical | 61.4 | 43.8 | 56.8 | 93.7 | 68.4 |
-| VDD1 power (cw.p_vdd1_uw) | | 31.4 | 25.5 | 26.2 | 48.1 | 46.1 |
-| VDD2 power (cw.p_vdd2_uw) | | 30.0 | 18.3 | 30.6 | 45.6 | 22.3 |
-| Switch gate duty at VDD1/2 (cw.duty_pct) | 35 to 45% | 43.1 | 42.1 | 42.2 | 42.2 | 42.0 |
-| Gate duty, carrier 3 dB low (cw_weak.duty_pct) | | 39.9 | 37.8 | 37.9 | 38.5 | 38.3 |
-| Drain voltage at switch turn-on (cw.drain_on_mv) | | 339 mV | 163 mV | 400 mV | 427 mV | 131 mV |
-| 1-0-1 pattern (tx.bits_ok) | 3 bits | 3 | 3 | 3 | 3 | 3 |
-| On/off carrier ratio (tx.on_off_db) | at least 40 dB | 171 | 151 | 156 | 183 | 174 |
-| VDD2 current in the off bit (tx.idd2_off_pct) | at most 1% of the on bit | 0.0003 | 0.0000008 | 0.0000005 | 0.014 | 0.025 |
-| Receiver start-up (startup.ready_ns) | at most 2000 ns | 241 | 397 | 467 | 171 | 146 |
-| Peak VDD2 current after enable (startup.peak_idd2_ua) | at most 1500 uA | 947 | 799 | 828 | 1078 | 946 |
-| VDD2 current without carrier (nocarrier.idd2_ua) | at most 1 uA | 0.0004 | 0.0000006 | 0.0000006 | 0.025 | 0.024 |
-| Replica loop phase margin (rx_loop.phase_margin_deg) | at least 60 deg | 98.2 | 149.6 | 151.3 | 95.1 | 95.1 |
-| Replica loop gain at 1 kHz (rx_loop.low_gain_db) | | 21.6 dB | 6.4 dB | 6.4 dB | 23.0 dB | 23.0 dB |
-| Network, load transfer at 2f0 against f0 (network.h2_rel_db) | at most -30 dB | -44.5 | -37.2 | -31.7 | -31.7 | -37.2 |
-| Network, load transfer at 3f0 against f0 (network.h3_rel_db) | at most -30 dB | -53.9 | -38.0 | -39.0 | -39.0 | -38.1 |
+| Figure | Row | typical | slow_cold | sc_hc | fast_hot | fh_lc | Margin at the worst corner |
+|---|---|---|---|---|---|---|---|
+| Output power (dBm) (cw.pout_dbm) | -22 to -18 | -18.98 / -18.88 | -20.25 / -20.11 | -20.71 / -20.52 | -19.06 / -18.96 | -19.49 / -19.50 | 0.98 (typical) / 0.88 (typical) |
+| Output power, carrier 3 dB low (dBm) (cw_weak.pout_dbm) | -22 to -18 | -19.10 / -18.97 | -20.91 / -20.38 | -21.10 / -20.70 | -19.23 / -19.12 | -19.55 / -19.49 | 0.90 (sc_hc) / 0.97 (typical) |
+| Drain efficiency (%) (cw.de_pct) | at least 30 | 49.91 / 50.49 | 46.84 / 46.64 | 46.67 / 47.00 | 46.22 / 47.72 | 50.75 / 50.65 | 16.22 (fast_hot) / 16.64 (slow_cold) |
+| Global efficiency (%) (cw.ge_pct) | at least 10; 18 at typical as a stretch | 23.05 / 25.23 | 20.86 / 23.23 | 19.57 / 22.16 | 17.53 / 19.00 | 17.17 / 18.13 | 7.17 (fh_lc) / 8.13 (fh_lc) |
+| 2nd harmonic at the load (dBc) (cw.h2_dbc) | at most -30 | -50.57 / -50.16 | -41.23 / -40.96 | -40.38 / -41.20 | -40.35 / -41.11 | -41.24 / -40.72 | 10.35 (fast_hot) / 10.72 (fh_lc) |
+| 3rd harmonic at the load (dBc) (cw.h3_dbc) | at most -30 | -46.64 / -46.95 | -56.79 / -53.16 | -46.41 / -45.45 | -42.54 / -42.84 | -54.99 / -52.32 | 12.54 (fast_hot) / 12.84 (fast_hot) |
+| Largest of H4 to H10 at the load (dBc) (cw.h4_10_dbc) | at most -30 | -50.62 / -49.01 | -52.67 / -48.17 | -43.67 / -48.17 | -47.42 / -47.17 | -46.90 / -45.16 | 13.67 (sc_hc) / 15.16 (fh_lc) |
+| Supply power while on (uW) (cw.p_on_uw) | at most 150, typical | 54.93 / 51.25 | 45.26 / 41.96 | 43.36 / 40.07 | 70.86 / 66.81 | 65.55 / 61.86 | 95.07 / 98.75 (typical, where the row applies) |
+| VDD1 power (uW) (cw.p_vdd1_uw) |  | 29.57 / 25.64 | 25.10 / 21.06 | 25.18 / 21.17 | 43.98 / 40.21 | 43.38 / 39.71 |  |
+| VDD2 power (uW) (cw.p_vdd2_uw) |  | 25.37 / 25.61 | 20.15 / 20.90 | 18.18 / 18.90 | 26.87 / 26.60 | 22.18 / 22.15 |  |
+| Switch gate duty at VDD1/2 (%) (cw.duty_pct) | 35 to 45 | 41.86 / 41.74 | 41.85 / 41.97 | 41.90 / 42.11 | 40.59 / 40.42 | 40.61 / 40.31 | 3.10 (sc_hc) / 2.89 (sc_hc) |
+| Gate duty, carrier 3 dB low (%) (cw_weak.duty_pct) |  | 37.91 / 38.14 | 35.02 / 37.32 | 34.50 / 37.26 | 36.26 / 36.13 | 36.28 / 35.97 |  |
+| Drain voltage at switch turn-on (mV) (cw.drain_on_mv) |  | 166.0 / 136.1 | 78.29 / 46.78 | 172.4 / 162.3 | 227.5 / 195.6 | 90.49 / 46.34 |  |
+| 1-0-1 pattern, bits right (tx.bits_ok) | 3 | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 | all bits / all bits |
+| On/off carrier ratio (dB) (tx.on_off_db) | at least 40 | 64.77 / 170.0 | 56.97 / 152.4 | 62.47 / 151.8 | 64.17 / 185.3 | 57.75 / 184.1 | 16.97 (slow_cold) / 111.8 (sc_hc) |
+| VDD2 current in the off bit (% of on) (tx.idd2_off_pct) | at most 1 | 0.000349 / 0.000346 | 7.23e-07 / 7.06e-07 | 8.04e-07 / 7.8e-07 | 0.0243 / 0.0245 | 0.0254 / 0.0254 | 0.975 (fh_lc) / 0.975 (fh_lc) |
+| Peak VDD2 current from the first bit start (uA) (tx.peak_idd2_ua) | at most 1500 | 849.3 / 851.5 | 629.0 / 665.7 | 637.3 / 657.6 | 957.1 / 954.2 | 864.0 / 860.0 | 542.9 (fast_hot) / 545.8 (fast_hot) |
+| Receiver start-up (ns) (startup.ready_ns) | at most 2000 | 263.5 / 257.1 | 422.2 / 406.3 | 495.2 / 476.2 | 187.3 / 184.1 | 161.9 / 155.6 | 1505 (sc_hc) / 1524 (sc_hc) |
+| Peak VDD2 current after enable (uA) (startup.peak_idd2_ua) | at most 1500 | 628.7 / 637.9 | 570.8 / 592.6 | 521.2 / 536.2 | 659.7 / 662.7 | 631.8 / 655.3 | 840.3 (fast_hot) / 837.3 (fast_hot) |
+| VDD2 current without carrier (uA) (nocarrier.idd2_ua) | at most 1 | 0.000354 / 0.000354 | 6.14e-07 / 6.2e-07 | 6.15e-07 / 6.21e-07 | 0.0249 / 0.0249 | 0.0237 / 0.0237 | 0.975 (fast_hot) / 0.975 (fast_hot) |
+| Replica loop phase margin (deg), leaf schematic (rx_loop.phase_margin_deg) | at least 60 | 97.42 | 150.9 | 152.9 | 94.72 | 94.72 | 34.72 (fast_hot) |
+| Replica loop gain at 1 kHz (dB), leaf schematic (rx_loop.low_gain_db) |  | 21.56 | 6.43 | 6.43 | 23.01 | 23.01 |  |
+| Network, load transfer at 2f0 against f0 (dB) (network.h2_rel_db) | at most -30 | -45.92 / -45.34 | -35.87 / -35.23 | -36.81 / -37.79 | -36.77 / -37.75 | -35.89 / -35.25 | 5.87 (slow_cold) / 5.23 (slow_cold) |
+| Network, load transfer at 3f0 against f0 (dB) (network.h3_rel_db) | at most -30 | -34.68 / -33.29 | -34.55 / -25.53 | -35.62 / -34.60 | -35.60 / -34.59 | -34.57 / -25.59 | 4.55 (slow_cold) / missed by 4.47 (slow_cold, doc/failures/drain-third-harmonic-resonance.rst) |
+| Drain impedance at f0 (ohm) (network.z_f0_ohm) |  | 1657 / 1633 | 1802 / 1795 | 1848 / 1800 | 1849 / 1801 | 1800 / 1794 |  |
+| Drain impedance phase at f0 (deg) (network.z_f0_deg) |  | 23.36 / 24.79 | 25.53 / 27.58 | 21.22 / 23.25 | 21.28 / 23.29 | 25.57 / 27.58 |  |
+| Receiver VDD1 power (uW), leaf schematic (blocks.p_rx_uw) |  | 9.26 | 7.27 | 7.27 | 17.89 | 17.95 |  |
+| Driver VDD1 power (uW), leaf schematic (blocks.p_driver_uw) |  | 16.38 | 13.79 | 13.90 | 22.31 | 21.76 |  |
 
-Over ten fixed-seed mismatch samples the gate duty spans 42.97 to 43.97% at typical, 41.09 to 43.94% at slow_cold and 41.11 to 44.16% at slow_cold_high_cap. In the same runs output power stays within -21.37 to -19.25 dBm, drain efficiency at or above 31.17% and global efficiency at or above 16.64%.
+Over ten fixed-seed mismatch samples (`signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2`, extracted core first, schematic second):
 
-The split of VDD1 power between the blocks comes from the blocks bench, which feeds each block from its own source. At typical the receiver takes 11.4 uW and the driver with the switch gate 20.0 uW, and at fast_hot 20.7 and 27.4 uW. The OOK gate takes under 6 nW.
+| Corner | cw.duty_pct (row 35 to 45%) | cw.pout_dbm (row -22 to -18) | cw.de_pct (row at least 30%) | cw.ge_pct (row at least 10%) |
+|---|---|---|---|---|
+| typical | 41.11 to 42.93 / 40.77 to 42.40 | -19.01 to -18.94 / -18.92 to -18.87 | 49.40 to 50.15 / 50.26 to 50.67 | 22.98 to 23.11 / 25.16 to 25.31 |
+| slow_cold | 40.30 to 44.18 / 39.97 to 43.43 | -20.33 to -20.18 / -20.20 to -20.09 | 46.38 to 47.14 / 46.02 to 46.87 | 20.62 to 21.04 / 22.95 to 23.30 |
+| slow_cold_high_cap | 40.22 to 44.34 / 39.95 to 43.66 | -20.80 to -20.61 / -20.62 to -20.46 | 46.19 to 46.70 / 46.74 to 47.06 | 19.36 to 19.73 / 21.93 to 22.24 |
 
-VDD1 power fell from 32.9 to 31.4 uW at typical and from 55.1 to 48.1 uW at fast_hot against the first cut, whose receiver alone took 15.0 and 30.6 uW.
+The closest approach to any row over the samples is the gate duty at slow_cold_high_cap, 0.66 points under 45% on the extracted core (sigma 1.45 points there). The mismatch spreads the other figures little: output power by at most 0.19 dB.
 
-The duty with the nominal carrier sits near the top of the 37 to 43% that the receiver aims for, and some mismatch samples reach 44%. It is set there because output power with the carrier 3 dB low at slow_cold has only 0.13 dB of margin. The offset that sets the duty costs 3.2 points of it at typical and 4.3 at the slow corners when the carrier falls by 3 dB, and with the present network slow_cold needs about 37.2% to reach -22 dBm.
+Design aims that are not rows, at every corner and over the samples, on the extracted core: output power at least 0.5 dB inside both edges of its window (met: 0.94 dB from -18 at typical over the samples and 1.20 dB from -22 at slow_cold_high_cap), drain efficiency at least 33% (met: 46.19% at least) and global efficiency at least 12% (met: 17.17% at least, at fast_hot_low_cap). With the carrier 3 dB low the output power keeps 0.90 dB from -22 dBm at slow_cold_high_cap.
+
+Against the schematic, the wiring of the drawn core costs up to 0.19 dB of output power, 3.7 to 4.0 uW of VDD1 and 1.0 to 2.6 points of global efficiency. With the carrier 3 dB low it costs the gate 2.3 to 2.8 points of duty and 0.4 to 0.5 dB at the slow corners, because x1 still carries 7.6 fF of wiring (doc/failures/signal-drain-wiring.rst). The on/off ratio falls from over 150 dB on the schematic to 57 to 65 dB on the extracted core, where the carrier couples through the core's wiring to out during the off bit. The network's third-harmonic row is met on the extracted core with 4.55 dB of margin and missed on the schematic at slow_cold and fast_hot_low_cap, where the drain without its wiring comes to a parallel resonance just above 3f0 (doc/failures/drain-third-harmonic-resonance.rst). The rows run on the extracted core.
+
+The crossings outside the locked corners are in doc/design_review.rst and runs/crossings.
+
+The behavioural model and its row model_supply_current are not built yet and stand in signoff/pending, with the model's planted fault and the datasheet.
 
 ## Layout
 
@@ -71,7 +87,7 @@ The core is drawn by layout/stadua_core.py from the kit's PCells. `make layout` 
 
 The receiver, OOK gate and driver share one row along the bottom edge. The NMOS devices sit on the vss rail, the PMOS devices hang from the vdd1 rail, and their nets run on seven Metal3 tracks in between. Each NMOS shares a column with the PMOS listed after it in the script's tables, for example the two devices of an inverter. NMOS pins drop to their tracks on Metal2 and PMOS pins on Metal4, so the two devices of a column never meet on one metal. The script uses the schematic's net names, except that the receiver's and the OOK gate's inner en_b are kept apart as rx.en_b and ook.en_b.
 
-In the receiver, the replica unit and the four signal units stand side by side in one orientation. The divider is one array of 0.5 um rhigh segments at a 1.4 um pitch just above the row, with XRC, XRA and XRB side by side. XRA lies over a gap in the row next to the replica, so trip and inp drop from its two ends straight into the channel, and cfoot comes down between them. XCIN sits at the left end of the row and reaches the inp track on Metal5.
+In the receiver, the replica unit and the signal devices stand side by side in one orientation. Each signal device is two fingers of the replica's width about one shared drain, which keeps x1's wiring light. The divider is one array of 0.5 um rhigh segments at a 1.4 um pitch just above the row, with XRC, XRA and XRB side by side. XRA lies over a gap in the row next to the replica, so trip and inp drop from its two ends straight into the channel, and cfoot comes down between them. XCIN sits at the left end of the row and reaches the inp track on Metal5.
 
 The switch's two halves are mirrored in one row right of the driver, inside a ring of substrate ties, with the gate strap fed from both ends. XCDC stands right of the switch, with XC3 and XCT above it. XCDEC1 lies above the row, right of the divider. XCPAD, XCDEC2 and XCH3A under XCH3B form the next row. out is a TopMetal1 bus between that row and the top one (XC1 and the two halves of XC2), with a strap down the right edge to XC3. The carrier runs up the left edge from XCIN to XCPAD on TopMetal1. Every device, resistor and capacitor is a table at the top of the script, and a new net needs a track in TRACKS.
 
@@ -86,16 +102,18 @@ Every port is labelled in the top cell, and so are three inner nets that benches
 | drain, trap, out | TopMetal1 |
 | h2, h3 | Metal5, between the bottom plates of the two halves of XC2 and of XCH3 |
 
-signoff/stadua_core.toml judges the drawn core on its own: DRC, LVS, capacitance extraction, the switch gate duty from benches/core.sp on the extracted netlist, and a planted fault. The fault removes the Via3 that joins the transmission gate's PMOS to the rx_out track, and LVS must catch it. In the last `signoff run signoff/stadua_core.toml -j 2`, DRC took 11 s, LVS and extraction 1 s each, the bench 73 s for three corners and the whole run 75 s.
+signoff/stadua_core.toml judges the drawn core on its own: DRC, LVS, capacitance extraction, the switch gate duty from benches/core.sp on the extracted netlist, and a planted fault. The fault removes the Via3 that joins the transmission gate's PMOS to the rx_out track, and LVS must catch it.
 
-| Figure | Limit | typical | slow_cold | fast_hot |
+| Figure | Row | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Switch gate duty, extracted core (core.duty_pct) | 35 to 45% | 42.46 | 42.17 | 41.58 |
-| Switch gate duty, schematic | | 42.78 | 42.90 | 41.71 |
+| Switch gate duty, extracted core (core.duty_pct) | 35 to 45% | 41.86 | 41.85 | 40.59 |
+| Switch gate duty, schematic | | 41.74 | 41.96 | 40.42 |
 
-The extracted wiring puts 11.0 fF on x1, 4.6 fF on x2, 7.5 fF on rx_out, 15.9 fF on inp and 5.6 fF on trip. The replica-biased receiver loses less than 1 point of duty to it, where the first receiver lost 9 points at slow_cold to about as much (doc/failures/receiver-inner-node-load.rst).
+These are from `signoff sim signoff/stadua_core.toml core --corner CORNER --samples 0`, with `--schematic` for the second line (runs/layout-core.md, layout 7). The extracted wiring puts 7.6 fF on x1, 4.1 fF on x2, 7.1 fF on rx_out, 12.0 fF on inp and 5.6 fF on trip.
 
-signoff/stadua.toml lists stadua_core with its layout and parasitics = "c", so every deck that includes the core runs on the extracted netlist. The leaf cells are listed beside it, because rx_loop and blocks rewrite the leaf cells' netlists. Those two benches run on the leaf schematics, since the extracted core holds no leaf subcircuits, and each prints a line that says so. On the extracted core, cw gives -18.96 dBm, 22.55% global efficiency and 30.78 uW of VDD1 at typical, against -18.85 dBm, 25.05% and 26.02 uW on the schematic. The figures at the other corners are in runs/layout-core.md.
+signoff/stadua.toml lists stadua_core with its layout and parasitics = "c", so every deck that includes the core runs on the extracted netlist, the 1-0-1 pattern included. The leaf cells are listed beside it, because rx_loop and blocks rewrite the leaf cells' netlists. Those two benches run on the leaf schematics, since the extracted core holds no leaf subcircuits, and each prints a line that says so. The startup and nocarrier benches save the receiver's input under both its schematic name (xtx.xcore.xrx.inp) and its extracted one (xtx.xcore.xrx_inp), and their measurements take the one that the run holds.
+
+Two planted faults are run by `signoff run`: the layout fault above, in signoff/stadua_core.toml, and tests/faults/weak_driver_pulldown.patch in signoff/stadua.toml, a driver whose output NMOS is drawn at a tenth of its width in the schematic and the layout table. The switch gate then falls slowly and the switch stays on for most of the period, so the drain_efficiency row of the cw bench must fail; when the patch was first tried at typical (commit efaecd1), the faulty copy gave 22.6% drain efficiency at a gate duty of 68%.
 
 ## Set-up
 
@@ -105,7 +123,7 @@ Two commands do all of the set-up on a machine with the tools below.
 |---|---|
 | `make sim` | runs every bench of the whole stage at the typical corner |
 | `make layout` | draws the core into build/layout/stadua_core.gds |
-| `make test` | draws the core, runs the measurement tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | draws the core, runs the measurement tests, `signoff run` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
 | `make picture` | redraws doc/stadua_core_layout.png from the layout |
 
 `make crossings` runs the benches at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, and keeps the output under runs/crossings. CI (.ci/run) installs what it needs from Debian and then runs `make test`.
@@ -129,7 +147,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | circuits/ | one SPICE subcircuit a block: stadua_rx, stadua_ook, stadua_driver, stadua_switch, stadua_core, stadua_tx and the coil model |
 | benches/ | ngspice testbenches (cw, cw_weak, tx, startup, nocarrier, network), and the command benches rx_loop and blocks |
 | meas/ | Tcl measurements run after each bench |
-| tests/ | tests of the measurements (`tclsh tests/all.tcl`), and the planted layout fault in tests/faults |
+| tests/ | tests of the measurements (`tclsh tests/all.tcl`), and the planted layout and circuit faults in tests/faults |
 | signoff/ | the configurations of the stage and of the drawn core, the locked limits and the open items |
 | crossings/ | the configuration of the crossing runs |
 | doc/ | the design review table, notes on design failures and the picture of the layout |

@@ -105,3 +105,15 @@ of global efficiency, mostly through the 4.7 to 4.9 uW of VDD1 that it takes. Wi
 (`signoff sim signoff/stadua.toml rx_loop --corner typical --samples 0`) and blocks 26.02 uW of
 VDD1, both on the leaf schematics. The other benches and the mismatch rows were not run on the
 extracted core here.
+
+### Layout 7: two-finger signal devices
+
+The four single-finger signal units of layout 6 were redrawn as two NMOS and two PMOS of two
+fingers each about a shared drain (doc/failures/signal-drain-wiring.rst), and the switch's ring
+now starts no further left than XCDEC1, XC3 and XCT need, so that the shorter row leaves the
+capacitors where they were. The core still measures 117.5 by 164.5 um. The extracted wiring
+on x1 fell from 10.97 to 7.56 fF (3.06 to 0.88 fF of it to inp), on inp from 15.94 to 11.97 fF,
+and on x2 and rx_out to 4.06 and 7.07 fF. `signoff sim signoff/stadua_core.toml core --corner
+CORNER --samples 0` gives 41.86% (typical), 41.85% (slow_cold) and 40.59% (fast_hot), and
+`--schematic` 41.74%, 41.96% and 40.42%. The whole stage's figures on this layout are in
+runs/receiver-margin.md ("Drawn signal devices") and in the README.

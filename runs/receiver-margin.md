@@ -83,3 +83,59 @@ divider changed (XRA and XRB of the same total length).
 The ratio of 0.29 was kept. It centres the duty near 41%, about 1.3 points further from the
 45% edge under mismatch, and the carrier 3 dB low still gives 36.4% and 1.5 dB of margin in
 output power. The ratio of 0.31 would have brought the weak carrier's duty within 0.2 points of 35%.
+
+## Drawn signal devices
+
+On the drawn core (four single-finger signal units, ratio 0.29) the carrier 3 dB low gave no
+output at slow_cold and 1747% drain efficiency at slow_cold_high_cap in the CI run of
+commit 852c03e, while the nominal carrier gave 40.2 to 41.2% at the five corners. The cause
+and the fix are in doc/failures/signal-drain-wiring.rst. The lines below come from copies of
+that run's extracted netlist (build/signoff/stadua/spec/cw_weak/CORNER/cells.spice), edited
+as the first column says and run by ngspice on the run's own deck, with the gate duty and
+output power from meas/cw.tcl or, where only the duty was read, from the saved gate.
+
+| Copy of the extracted netlist | x1 duty at VDD1/2 | rx_out duty | gate duty, slow_cold | gate duty, slow_cold_high_cap | cw_weak.pout_dbm, slow_cold |
+|---|---|---|---|---|---|
+| as extracted | 32.5 | 14.4 | 0.0 | 0.0 | no output |
+| x1 to inp capacitor deleted | 36.4 | 32.0 | 33.3 | | |
+| x1's other wiring deleted | 36.6 | 34.3 | 35.9 | | |
+| all x1 wiring deleted | 38.4 | 36.8 | 38.3 | | |
+| all inp wiring deleted | 37.9 | 35.2 | 36.5 | | |
+| ratio 0.27 | 34.6 | 25.0 | 18.4 | 20.9 | |
+| ratio 0.26 | 35.5 | 28.0 | 29.2 | 28.4 | -23.48 |
+| five units (the fifth without wiring) | 33.4 | 23.2 | 0.0 | 5.2 | |
+| six units | 33.5 | 25.9 | 25.6 | 25.5 | |
+| six units, ratio 0.27 | 35.2 | 30.0 | 31.7 | 30.9 | -21.94 |
+| eight units | 33.0 | 26.9 | 28.0 | 27.4 | |
+| eight units, ratio 0.27 | 35.0 | 30.2 | 31.9 | 31.2 | -21.85 |
+| redrawn: two two-finger devices a side, ratio 0.29 | | | 35.0 | 34.5 | -20.91 |
+
+Units added in a copy carry no wiring of their own, so those lines are better than a drawing
+of them would be. Only the redrawn devices took the weak carrier clear of its row. Every
+figure of the kept cut below is from `signoff sim signoff/stadua.toml BENCH --corner CORNER
+--samples 0 --out build/signoff/e_BENCH_CORNER` on the extracted core of commit 4287ae8, and
+the mismatch lines from `signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2
+--out build/signoff/e_cwmm_CORNER`.
+
+| Figure | typical | slow_cold | slow_cold_high_cap | fast_hot | fast_hot_low_cap |
+|---|---|---|---|---|---|
+| cw.pout_dbm | -18.98 | -20.25 | -20.71 | -19.06 | -19.49 |
+| cw.duty_pct | 41.86 | 41.85 | 41.90 | 40.59 | 40.61 |
+| cw.de_pct | 49.91 | 46.84 | 46.67 | 46.22 | 50.75 |
+| cw.ge_pct | 23.05 | 20.86 | 19.57 | 17.53 | 17.17 |
+| cw.p_vdd1_uw | 29.57 | 25.10 | 25.18 | 43.98 | 43.38 |
+| cw_weak.pout_dbm | -19.10 | -20.91 | -21.10 | -19.23 | -19.55 |
+| cw_weak.duty_pct | 37.91 | 35.02 | 34.50 | 36.26 | 36.28 |
+| startup.ready_ns | 263.5 | 422.2 | 495.2 | 187.3 | 161.9 |
+
+| Corner | cw.duty_pct | cw.pout_dbm | cw.de_pct | cw.ge_pct |
+|---|---|---|---|---|
+| typical | 41.11 to 42.93 (sigma 0.57) | -19.01 to -18.94 | 49.40 to 50.15 | 22.98 to 23.11 |
+| slow_cold | 40.30 to 44.18 (sigma 1.37) | -20.33 to -20.18 | 46.38 to 47.14 | 20.62 to 21.04 |
+| slow_cold_high_cap | 40.22 to 44.34 (sigma 1.45) | -20.80 to -20.61 | 46.19 to 46.70 | 19.36 to 19.73 |
+
+The lighter x1 raised the nominal duty by about 0.7 points at the slow corners, so the highest
+sample now lies 0.66 points under the 45% edge, against 1.39 with the single-finger units.
+The ratio was left at 0.29, because on the schematic each 0.01 of ratio took about 0.3 points off the nominal duty and
+0.65 off the weak carrier's, whose output power has 0.90 dB of margin at slow_cold_high_cap
+(34.5%).

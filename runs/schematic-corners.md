@@ -1,4 +1,6 @@
-# Schematic at the locked corners
+# Schematic of the first cut at the three first locked corners
+
+This is the record of the first cut, kept as it was. The last design's figures are in runs/figures.
 
 Figures printed by `signoff run signoff/stadua.toml` on the schematic at the three locked corners, copied from its run folder (build/signoff/stadua/spec). The table at the end is that run's spec/table.md. The same run of `.ci/run` on a clean clone of the committed tree printed the same figures.
 

@@ -1,0 +1,16 @@
+# Printed figures of the last design at the locked corners
+
+Each file is the output of one `signoff sim` command, one bench at one corner, on the
+circuits and layout of commit 4287ae8 (layout 7 of runs/layout-core.md). The file's name is
+BENCH_CORNER.txt; cwmm_CORNER.txt is cw with ten mismatch samples.
+
+| Folder | Command |
+|---|---|
+| extracted/ | `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out build/signoff/e_BENCH_CORNER`; core_CORNER.txt from signoff/stadua_core.toml |
+| schematic/ | the same with `--schematic` and `--out build/signoff/s_BENCH_CORNER` |
+| both, cwmm | `signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2`, with `--schematic` in schematic/ |
+
+The extracted nocarrier files come from runs made after the nocarrier bench was given
+`as_printed = ["idd2_ua"]`; before it, signoff read the figure as one that lacks its unit's
+prefix and left the row unmeasured at typical and the slow corners. The rx_loop and blocks files
+sit in schematic/ only, because those two benches run on the leaf schematics either way.
