@@ -21,7 +21,7 @@ XTX vdd1 vdd2 0 carrier data en out stadua_tx
 Rload out 0 50
 
 * The receiver's input starts at VDD1 and settles through the offset divider's
-* 0.2 to 0.4 Mohm into C_in, ready within 470 ns at every locked corner, so 1.5 us
+* 0.2 to 0.4 Mohm into C_in, ready within 500 ns at every locked corner, so 1.5 us
 * leaves the last 20 periods for the final bias. A ready time past about 740 ns
 * cannot be shown in this run and fails the measurement.
 * The receiver input is xrx.inp on the schematic and xrx_inp on the extracted

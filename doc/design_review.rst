@@ -94,6 +94,8 @@ schematic's beside them; the README's results table sets the two side by side.
        data and en with pull-downs from both.
      - Row enable_vdd2_peak (startup.peak_idd2_ua): 521 to 660 uA, equal to the steady carrier
        peak at every corner. Row no_carrier_vdd2 (nocarrier.idd2_ua): at most 0.0249 uA.
+       Both read the receiver input under its extracted name as well
+       (doc/failures/extracted-probe-name.rst).
    * - R9
      - At slow_cold the first cut sent nothing once the carrier was 1 dB low. Its self-biased
        inverter ran in weak inversion with a gain near one. The first drawn core of the new

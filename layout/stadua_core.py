@@ -337,11 +337,14 @@ pin("inp", row_x0 - 0.9, inp_y, 4)
 # Two mirrored halves in one row. The gate strap runs under both on Metal1 and is fed
 # at both ends, the drain bar runs over both, and ptap bars ring them.
 sw_y = 3.0
-# XCDEC1 stands right of the divider and XCT right of it over XCDC, so the ring starts far
-# enough right for them however long the row is. The ring spans 4.98 um and two halves.
+# XCDC, with XC3 and XCT over it, starts 2.5 um right of the ring's right tie, and it must
+# stand 2.5 um clear of XCDEC1, which sits right of the divider. The ring (4.98 um and two
+# halves) and its 0.78 um tie therefore start far enough right for that, however short the
+# row is.
 switch_width = activ_box(pcell("nmos", {"w": "16u", "l": "0.13u", "ng": "8"}), db.DTrans()).width()
 dec1_right = res_right + 2.0 + CAPACITORS["XCDEC1"] + 1.2
-ring_left = max(row_x1 + 1.0, dec1_right + 2.5 - 2.5 - 0.78 - (4.98 + 2 * switch_width))
+ring_span = 4.98 + 2 * switch_width + 0.78
+ring_left = max(row_x1 + 1.0, dec1_right + 2.5 - (ring_span + 2.5))
 half_a = ring_left + 0.78 + 1.6
 cell, trans = place("nmos", {"w": "16u", "l": "0.13u", "ng": "8"}, half_a, sw_y)
 box_a = activ_box(cell, trans)

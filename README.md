@@ -24,7 +24,7 @@ Stadua is the 315 MHz OOK transmitter output stage of a body-area sensor radio o
                 +----------------------------------------------------------------------+
 ```
 
-An off-chip coil L_in (88 nH) and an on-chip capacitor C_pad (2.5 pF) step the -10 dBm carrier up to about 0.6 V at the pad, with a loaded Q of about 2.8, so the capacitor corner moves the gain little. The receiver couples it through C_in (0.18 pF) into an inverter whose input sits about 0.12 V above its own trip point. That bias comes from a replica of the same inverter units through a resistor divider toward VDD1 (ratio 0.29), so the inverter's output is high for about 41% of each period and low without a carrier. Two inverters then square the pulse for the OOK gate. While en is low the receiver draws no bias current, its input is precharged to VDD1 and rx_out is low. The OOK gate passes rx_out to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter pair drives the NMOS switch. The choke L_ch (300 nH) and the DC block C_dc form a high-pass section that leaves the drain about 1.7 to 1.85 kohm and 21 to 28 degrees inductive at f0, so the drain has swung low before the switch turns on. The trap L_3 C_3 with C_t to ground holds the drain low at 2f0 and high at 3f0 at both capacitor corners. out is a tap at about 240 ohm, set by C_1 and L_1, and the off-chip L_4 (51 nH) steps it down to the 50 ohm port as a low-pass section, which keeps the harmonics from 4f0 up out of the load. Two series-resonant shorts at out (630 and 945 MHz) take the second and third harmonics to ground. The coils are off-chip lumped models with a Q of 15; the pad loads are 50 fF each in stadua_tx.
+An off-chip coil L_in (88 nH) and an on-chip capacitor C_pad (2.5 pF) step the -10 dBm carrier up to about 0.6 V at the pad, with a loaded Q of about 2.8, so the capacitor corner moves the gain little. The receiver couples it through C_in (0.18 pF) into an inverter whose input sits about 0.11 V above its own trip point. That bias comes from a replica of the same inverter units through a resistor divider toward VDD1 (ratio 0.29), so the inverter's output is high for about 41% of each period and low without a carrier. Two inverters then square the pulse for the OOK gate. While en is low the receiver draws no bias current, its input is precharged to VDD1 and rx_out is low. The OOK gate passes rx_out to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter pair drives the NMOS switch. The choke L_ch (300 nH) and the DC block C_dc form a high-pass section that leaves the drain about 1.7 to 1.85 kohm and 21 to 28 degrees inductive at f0, so the drain has swung low before the switch turns on. The trap L_3 C_3 with C_t to ground holds the drain low at 2f0 and high at 3f0 at both capacitor corners. out is a tap at about 240 ohm, set by C_1 and L_1, and the off-chip L_4 (51 nH) steps it down to the 50 ohm port as a low-pass section, which keeps the harmonics from 4f0 up out of the load. Two series-resonant shorts at out (630 and 945 MHz) take the second and third harmonics to ground. The coils are off-chip lumped models with a Q of 15; the pad loads are 50 fF each in stadua_tx. The drain impedance and phase in this paragraph are the network bench's, and the duty the cw bench's, on the extracted core (runs/figures/extracted); the pad swing comes from the cw decks rerun with that node saved (runs/receiver-margin.md, "Kept cut") and the input's height above the trip point from the extracted cw_weak deck rerun with those nodes saved (runs/receiver-margin.md, "Drawn signal devices"); the loaded Q, the tap's 240 ohm and the divider ratio are design values, set by hand calculation and written beside the devices.
 
 ## Results
 
@@ -83,7 +83,7 @@ The behavioural model and its row model_supply_current are not built yet and sta
 
 ![stadua_core as drawn](doc/stadua_core_layout.png)
 
-The core is drawn by layout/stadua_core.py from the kit's PCells. `make layout` writes build/layout/stadua_core.gds, which is never committed. The core measures 117.5 by 164.5 um (19,327 um2).
+The core is drawn by layout/stadua_core.py from the kit's PCells. `make layout` writes build/layout/stadua_core.gds, which is never committed. The core measures 117.5 by 164.5 um (19,327 um2), the bounding box of the GDS that `make layout` writes from commit 4287ae8's script, read with KLayout's module.
 
 The receiver, OOK gate and driver share one row along the bottom edge. The NMOS devices sit on the vss rail, the PMOS devices hang from the vdd1 rail, and their nets run on seven Metal3 tracks in between. Each NMOS shares a column with the PMOS listed after it in the script's tables, for example the two devices of an inverter. NMOS pins drop to their tracks on Metal2 and PMOS pins on Metal4, so the two devices of a column never meet on one metal. The script uses the schematic's net names, except that the receiver's and the OOK gate's inner en_b are kept apart as rx.en_b and ook.en_b.
 

@@ -110,6 +110,10 @@ output power from meas/cw.tcl or, where only the duty was read, from the saved g
 | eight units, ratio 0.27 | 35.0 | 30.2 | 31.9 | 31.2 | -21.85 |
 | redrawn: two two-finger devices a side, ratio 0.29 | | | 35.0 | 34.5 | -20.91 |
 
+In the copy as extracted, at slow_cold with the carrier 3 dB low, the receiver's input averaged
+0.477 V against 0.363 V at trip, 0.114 V above it, and the pad swung 0.41 V about ground. The
+nominal carrier leaves the bias where it is, since C_in passes no DC.
+
 Units added in a copy carry no wiring of their own, so those lines are better than a drawing
 of them would be. Only the redrawn devices took the weak carrier clear of its row. Every
 figure of the kept cut below is from `signoff sim signoff/stadua.toml BENCH --corner CORNER
