@@ -7,7 +7,7 @@ GDS := build/layout/stadua_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks
 
-.PHONY: all sim layout picture test crossings clean
+.PHONY: all sim layout model picture test crossings clean
 
 all: sim
 
@@ -16,6 +16,15 @@ sim: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		$(SIGNOFF) sim signoff/stadua.toml $$bench --corner typical --samples 0 --out build/signoff/sim.$$bench || exit 1; \
 	done
+
+# behavioural model, compiled for ngspice
+MODEL := build/model/stadua_tx.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/stadua_tx.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # drawn core, never committed
 layout: $(GDS)
