@@ -5,14 +5,14 @@ SIGNOFF ?= signoff
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/layout/stadua_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks
+TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks model
 
 .PHONY: all sim layout model picture test crossings clean
 
 all: sim
 
 # whole stage at typical on the drawn core, one bench after another
-sim: layout
+sim: layout model
 	@for bench in $(TYPICAL_BENCHES); do \
 		$(SIGNOFF) sim signoff/stadua.toml $$bench --corner typical --samples 0 --out build/signoff/sim.$$bench || exit 1; \
 	done
@@ -41,7 +41,7 @@ doc/stadua_core_layout.png: $(GDS) layout/plot.py
 
 # measurement tests, then every configuration, then what is still open. Every
 # configuration runs even when an earlier one fails, and any failure fails the target.
-test: layout
+test: layout model
 	tclsh tests/all.tcl
 	@status=0; \
 	for config in $(CONFIGS); do \
