@@ -7,7 +7,7 @@ GDS := build/layout/stadua_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks
 
-.PHONY: all sim layout model picture test crossings clean
+.PHONY: all sim layout model picture test crossings steps plots clean
 
 all: sim
 
@@ -64,6 +64,26 @@ crossings: layout
 				--out build/signoff/crossing.$$corner.$$bench 2>&1 | tee runs/crossings/$$corner.$$bench.txt; \
 		done; \
 	done
+
+# output power against VDD2 at typical on the drawn core, recorded under runs/vdd2-steps
+# A step outside the output power window makes signoff exit 1, so each run is judged by
+# whether it printed its figures.
+STEP_LEVELS := 0.15 0.20 0.25 0.30 0.35
+
+steps: layout
+	@mkdir -p runs/vdd2-steps
+	@printf '%s\n' $(STEP_LEVELS) | xargs -P 2 -I LEVEL sh -c \
+		'$(SIGNOFF) sim signoff/stadua.toml cw --corner typical --samples 0 --at vdd2=LEVEL \
+			--out build/signoff/step.LEVEL > runs/vdd2-steps/cw_typical_vdd2_LEVEL.txt 2>&1; \
+		grep -q "^cw typical vdd2=.*pout_dbm=" runs/vdd2-steps/cw_typical_vdd2_LEVEL.txt || \
+			{ echo "no cw figures at vdd2=LEVEL" >&2; exit 1; }'
+	@cat $(foreach level,$(STEP_LEVELS),runs/vdd2-steps/cw_typical_vdd2_$(level).txt)
+
+# plots for the datasheet; MODEL_RUN=folder adds the model bench's envelope and spectrum
+plots:
+	@command -v gnuplot >/dev/null || { apt-get update -q && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	tclsh doc/plots.tcl $(MODEL_RUN)
 
 clean:
 	rm -rf build
