@@ -77,7 +77,11 @@ Against the schematic, the wiring of the drawn core costs up to 0.19 dB of outpu
 
 The crossings outside the locked corners are in doc/design_review.rst and runs/crossings.
 
-The behavioural model and its row model_supply_current are not built yet and stand in signoff/pending, with the model's planted fault and the datasheet.
+The behavioural model and its row model_supply_current are not built yet and stand in signoff/pending, with the model's planted fault. doc/datasheet.md gathers the extracted and schematic figures of every row with their runs, and leaves the model's rows without figures until the model bench exists.
+
+## Output power against VDD2
+
+`make steps` runs the cw bench at typical on the extracted core with VDD2 at 0.15, 0.20, 0.25, 0.30 and 0.35 V (`signoff sim ... --at vdd2=LEVEL`), and keeps the printed lines in runs/vdd2-steps. Output power goes from -23.40 to -16.06 dBm and follows VDD2 squared, as equation (1) of Iguchi et al. (section II) has it, within 0.02 dB. Drain efficiency stays at 49.7 to 50.0%. runs/vdd2-steps.md holds the table, with room for the model's columns at the same levels, and doc/vdd2_steps.png the plot. This is the groundwork for an integrated output-power step.
 
 ## Layout
 
@@ -125,6 +129,8 @@ Two commands do all of the set-up on a machine with the tools below.
 | `make layout` | draws the core into build/layout/stadua_core.gds |
 | `make test` | draws the core, runs the measurement tests, `signoff run` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
 | `make picture` | redraws doc/stadua_core_layout.png from the layout |
+| `make steps` | runs the cw bench at typical at five VDD2 levels, two at a time, into runs/vdd2-steps (not part of CI) |
+| `make plots` | installs gnuplot-nox when gnuplot is missing and redraws doc/vdd2_steps.png; `MODEL_RUN=FOLDER` adds the model bench's envelope and spectrum |
 
 `make crossings` runs the benches at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, and keeps the output under runs/crossings. CI (.ci/run) installs what it needs from Debian and then runs `make test`.
 
@@ -137,6 +143,7 @@ Two commands do all of the set-up on a machine with the tools below.
 | tclsh 8.6 with tcltest | measurements and their tests |
 | IHP SG13G2 kit under $PDK_ROOT | devices, corner models and layout PCells |
 | Python with KLayout's module ($PYTHON_EXE) | drawing the core and its picture |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
@@ -150,5 +157,5 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | tests/ | tests of the measurements (`tclsh tests/all.tcl`), and the planted layout and circuit faults in tests/faults |
 | signoff/ | the configurations of the stage and of the drawn core, the locked limits and the open items |
 | crossings/ | the configuration of the crossing runs |
-| doc/ | the design review table, notes on design failures and the picture of the layout |
+| doc/ | the datasheet and its plots (doc/plots.tcl), the design review table, notes on design failures and the picture of the layout |
 | runs/ | records of design attempts |
