@@ -27,9 +27,6 @@ module stadua_tx(vdd1, vdd2, vss, carrier, data, en, out);
     parameter real a_on_dvdd2 = 0;                                     // V/V
     parameter real a_on_dpin = 0;                                      // V/dB
 
-    // carrier that leaks to the load while off
-    parameter real a_off = 0;                                          // V
-
     // supply currents while on
     parameter real idd1_on = 0;                                        // A
     parameter real idd1_on_dvdd1 = 0;                                  // A/V
@@ -90,7 +87,7 @@ module stadua_tx(vdd1, vdd2, vss, carrier, data, en, out);
         I(vdd2, vss) <+ enabled * (current2_off + V(envelope) * (current2_on - current2_off));
 
         // carrier into the load through a matched source
-        I(out, vss) <+ (V(out, vss) - (rout + rload) / rload * (a_off + V(envelope) * (amplitude - a_off))
+        I(out, vss) <+ (V(out, vss) - (rout + rload) / rload * amplitude * V(envelope)
                         * sin(`M_TWO_PI * f0 * $abstime)) / rout;
 
         // carrier and data inputs draw no current
