@@ -70,7 +70,7 @@ crossings: layout
 # whether it printed its figures.
 STEP_LEVELS := 0.15 0.20 0.25 0.30 0.35
 
-steps: layout
+steps: layout model
 	@mkdir -p runs/vdd2-steps
 	@printf '%s\n' $(STEP_LEVELS) | xargs -P 2 -I LEVEL sh -c \
 		'$(SIGNOFF) sim signoff/stadua.toml cw --corner typical --samples 0 --at vdd2=LEVEL \
@@ -78,6 +78,11 @@ steps: layout
 		grep -q "^cw typical vdd2=.*pout_dbm=" runs/vdd2-steps/cw_typical_vdd2_LEVEL.txt || \
 			{ echo "no cw figures at vdd2=LEVEL" >&2; exit 1; }'
 	@cat $(foreach level,$(STEP_LEVELS),runs/vdd2-steps/cw_typical_vdd2_$(level).txt)
+	$(SIGNOFF) sim signoff/stadua.toml model --corner typical --samples 0 --out build/signoff/step.model \
+		> runs/vdd2-steps/model_typical.txt 2>&1
+	tclsh model/steps.tcl build/signoff/step.model/spec/model/typical 0.8 $(STEP_LEVELS) \
+		> runs/vdd2-steps/model_typical_steps.txt
+	@cat runs/vdd2-steps/model_typical_steps.txt
 
 # plots for the datasheet; MODEL_RUN=folder adds the model bench's envelope and spectrum
 plots:

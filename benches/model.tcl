@@ -159,6 +159,7 @@ proc model::pattern_figures {path vdd vdd2} {
 
     set envelope [envelope::per_period $time [rawfile::vector $run v(out)] $carrier 0.0 [lindex $window 1]]
     return [dict create idd1 $idd1 idd2 $idd2 pout_dbm [expr {10.0 * log10($output / 1e-3)}] \
+        p_vdd1_uw [expr {1e6 * $vdd1_power}] p_vdd2_uw [expr {1e6 * $vdd2_power}] \
         de_pct $drain_efficiency ge_pct $global_efficiency envelope $envelope]
 }
 

@@ -46,8 +46,9 @@ if {[report::is_main]} {
         file mkdir $output
         foreach vdd2 $levels {
             set figures [steps::run $output $card $vdd $vdd2]
-            puts [format "model vdd2=%.3f: pout_dbm=%.2f, de_pct=%.2f, ge_pct=%.2f" $vdd2 \
-                [dict get $figures pout_dbm] [dict get $figures de_pct] [dict get $figures ge_pct]]
+            puts [format "model vdd2=%.3f: pout_dbm=%.2f, de_pct=%.2f, ge_pct=%.2f, p_vdd1_uw=%.2f, p_vdd2_uw=%.2f" \
+                $vdd2 [dict get $figures pout_dbm] [dict get $figures de_pct] [dict get $figures ge_pct] \
+                [dict get $figures p_vdd1_uw] [dict get $figures p_vdd2_uw]]
         }
     }
 }
