@@ -21,38 +21,11 @@ namespace eval blocks {
     variable netlist_note "blocks runs on the leaf schematics, because the extracted core holds no leaf subcircuits"
 }
 
-proc blocks::read_text {path} {
-    if {![file readable $path]} {
-        efficiency::fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Netlist lines with comments dropped and continuations joined
-proc blocks::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
 # Subcircuit definitions: name -> {ports body}
 proc blocks::subcircuits {text} {
     set definitions [dict create]
     set name ""
-    foreach line [logical_lines $text] {
+    foreach line [spice::netlist_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {
@@ -134,8 +107,8 @@ proc blocks::write_deck {path} {
     variable supplies
     variable flattened
 
-    set definitions [subcircuits [read_text [file join $root circuits stadua_core.spice]]\n[read_text [file join $root circuits stadua_tx.spice]]]
-    set cells [subcircuits [read_text $env(SIGNOFF_NETLIST)]]
+    set definitions [subcircuits [spice::read_text [file join $root circuits stadua_core.spice]]\n[spice::read_text [file join $root circuits stadua_tx.spice]]]
+    set cells [subcircuits [spice::read_text $env(SIGNOFF_NETLIST)]]
     foreach {cell supply} $supplies {
         if {![dict exists $cells $cell]} {
             efficiency::fail "$cell is not in $env(SIGNOFF_NETLIST)"
@@ -145,7 +118,7 @@ proc blocks::write_deck {path} {
     set deck [list "* blocks: cw bench with split VDD1" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     set found 0
-    foreach line [logical_lines [read_text [file join $root benches cw.sp]]] {
+    foreach line [spice::netlist_lines [spice::read_text [file join $root benches cw.sp]]] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".include"} {

@@ -25,22 +25,6 @@ namespace eval model {
     variable sideband_span 10e6
 }
 
-proc model::read_text {path} {
-    if {![file readable $path]} {
-        efficiency::fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model::write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 # First bits of PRBS7 (x^7 + x^6 + 1), from the all-ones state
 proc model::prbs7 {count} {
     set state 0x7f
@@ -68,7 +52,7 @@ proc model::carrier_dbm {text} {
 proc model::deck {path card view {data {}} {control {}}} {
     global root env
     set name [file rootname [file tail $path]]
-    set text [read_text [file join $root benches tx.sp]]
+    set text [spice::read_text [file join $root benches tx.sp]]
     set pin [carrier_dbm $text]
     set lines [list "* $name: tx deck on the $view" ".include $env(SIGNOFF_HEADER)"]
     if {$view eq "transistors"} {
@@ -117,12 +101,12 @@ proc model::deck {path card view {data {}} {control {}}} {
     if {$in_control} {
         efficiency::fail "tx.sp has no .endc"
     }
-    write_text $path [join $lines \n]
+    spice::write_text $path [join $lines \n]\n
 }
 
 # Time of the transient analysis that ngspice reports, s
 proc model::run_time {name} {
-    if {![regexp -line {Transient analysis time\s*=\s*(\S+)} [read_text $name.log] -> seconds]
+    if {![regexp -line {Transient analysis time\s*=\s*(\S+)} [spice::read_text $name.log] -> seconds]
             || ![string is double -strict $seconds] || $seconds <= 0} {
         efficiency::fail "no transient analysis time in $name.log"
     }
@@ -221,7 +205,7 @@ proc model::prbs_deck {path card} {
 # Values that the deck echoed to its log after a key, one or many
 proc model::logged_values {name key} {
     set pattern [format {^"?%s\s+([^"]+)"?\s*$} $key]
-    if {![regexp -line $pattern [read_text $name.log] -> text]} {
+    if {![regexp -line $pattern [spice::read_text $name.log] -> text]} {
         efficiency::fail "no $key in $name.log"
     }
     set values [regexp -all -inline {\S+} $text]
@@ -268,7 +252,7 @@ proc model::write_envelope {path transistors model} {
     foreach a $transistors b $model {
         lappend lines [format "%.4f %.6g %.6g" [expr {1e9 * [lindex $a 0]}] [lindex $a 1] [lindex $b 1]]
     }
-    write_text $path [join $lines \n]
+    spice::write_text $path [join $lines \n]\n
 }
 
 proc model::write_spectrum {path frequencies amplitudes carrier_dbm} {
@@ -282,7 +266,7 @@ proc model::write_spectrum {path frequencies amplitudes carrier_dbm} {
             lappend lines [format "%.5f %.2f" [expr {($frequency - $carrier) / 1e6}] [expr {$dbm - $carrier_dbm}]]
         }
     }
-    write_text $path [join $lines \n]
+    spice::write_text $path [join $lines \n]\n
 }
 
 if {[report::is_main]} {
@@ -291,18 +275,18 @@ if {[report::is_main]} {
         set vdd2 [efficiency::corner_voltage SIGNOFF_VDD2]
         cd [efficiency::corner_dir]
 
-        # fit at the corner
-        set fitted [fit::run [pwd]]
-        set card [file normalize [dict get $fitted card]]
+        # fit at the corner, with the pattern on the transistors in its lanes
+        model::deck pattern_transistors.sp {} transistors
+        set fitted [fit::run [pwd] pattern_transistors]
+        set card [dict get $fitted card]
+        set pattern(transistors) [model::pattern_figures [lindex [dict get $fitted also] 0] $vdd $vdd2]
+        set seconds(transistors) [model::run_time pattern_transistors]
 
-        # 1-0-1 on both
-        foreach view {transistors model} {
-            set name pattern_$view
-            file delete $name.raw
-            model::deck $name.sp $card $view
-            set pattern($view) [model::pattern_figures [spice::run $name] $vdd $vdd2]
-            set seconds($view) [model::run_time $name]
-        }
+        # 1-0-1 on the model
+        file delete pattern_model.raw
+        model::deck pattern_model.sp $card model
+        set pattern(model) [model::pattern_figures [spice::run pattern_model] $vdd $vdd2]
+        set seconds(model) [model::run_time pattern_model]
         set total_transistors [expr {[dict get $pattern(transistors) idd1] + [dict get $pattern(transistors) idd2]}]
         set total_model [expr {[dict get $pattern(model) idd1] + [dict get $pattern(model) idd2]}]
         model::write_envelope envelope.dat [dict get $pattern(transistors) envelope] [dict get $pattern(model) envelope]

@@ -182,6 +182,13 @@ schematic's beside them; the README's results table sets the two side by side.
        leaf schematics and say so.
      - ``signoff run signoff/stadua.toml`` in CI, and the runs above.
 
+The plan's review also worked through cases that it found sound, and two of them concern the
+model. It estimated about 30 pJ a bit against the 45 pJ stretch row. The model bench gives
+28.71 pJ at typical over 64 pseudo-random bits (runs/figures/model/model_typical.txt), and
+40.10 pJ at fast_hot, where the row does not apply. It estimated about 12 minutes of CI on 8
+cores. The model bench has since added its fit, the 1-0-1 pattern on the transistors and its
+planted fault at three corners each, and CI now takes the time given in the README.
+
 Crossings
 ---------
 

@@ -1,5 +1,7 @@
 # Datasheet plots: tclsh doc/plots.tcl ?-out FOLDER? ?MODEL_RUN?
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas spice.tcl]
+
 namespace eval plots {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # VDD2 of the design, where equation (1) is anchored
@@ -18,22 +20,6 @@ proc plots::is_number {value} {
     regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value
 }
 
-proc plots::file_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc plots::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Path as written in a title, relative to the project when it lies inside it
 proc plots::run_name {path} {
     variable root
@@ -49,7 +35,7 @@ proc plots::run_name {path} {
 # The cw line of one step's printed output, as a dict with vdd2 and every figure
 proc plots::read_step {path} {
     variable step_figures
-    set lines [regexp -all -inline -line {^cw typical vdd2=\S+: .*$} [file_text $path]]
+    set lines [regexp -all -inline -line {^cw typical vdd2=\S+: .*$} [spice::read_text $path]]
     if {[llength $lines] != 1} {
         fail "$path holds [llength $lines] cw lines at typical, not one"
     }
@@ -93,6 +79,34 @@ proc plots::read_steps {folder} {
     return $steps
 }
 
+# The model's lines from model/steps.tcl, as a dict from VDD2 to its figures
+proc plots::read_model_steps {path} {
+    set lines [regexp -all -inline -line {^model vdd2=.*$} [spice::read_text $path]]
+    if {[llength $lines] < 2} {
+        fail "$path holds [llength $lines] model steps, fewer than two"
+    }
+    set steps [dict create]
+    foreach line $lines {
+        if {![regexp {^model vdd2=(\S+): (.*)$} $line -> level pairs] || ![is_number $level]} {
+            fail "$path: cannot read '$line'"
+        }
+        set step [dict create]
+        foreach pair [split $pairs ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![is_number $value]} {
+                fail "$path: cannot read '[string trim $pair]'"
+            }
+            dict set step $name $value
+        }
+        foreach name {pout_dbm de_pct ge_pct} {
+            if {![dict exists $step $name]} {
+                fail "$path has no $name at VDD2 $level"
+            }
+        }
+        dict set steps [format %.4f $level] $step
+    }
+    return $steps
+}
+
 # Output power of equation (1), scaled with VDD2 squared from the step at the design's VDD2
 proc plots::reference_dbm {steps} {
     variable design_vdd2
@@ -109,12 +123,26 @@ proc plots::equation_dbm {reference_dbm vdd2} {
     return [expr {$reference_dbm + 20.0 * log10($vdd2 / $design_vdd2)}]
 }
 
-proc plots::steps_data {steps} {
+# One row a step; with the model's steps, its output power and efficiencies follow
+proc plots::steps_data {steps {model {}}} {
     set reference [reference_dbm $steps]
-    set text "# vdd2_v pout_dbm de_pct ge_pct p_vdd1_uw p_vdd2_uw equation_dbm\n"
+    set text "# vdd2_v pout_dbm de_pct ge_pct p_vdd1_uw p_vdd2_uw equation_dbm"
+    if {[dict size $model]} {
+        append text " model_pout_dbm model_de_pct model_ge_pct"
+    }
+    append text \n
     foreach step $steps {
         set row [lmap name {vdd2 pout_dbm de_pct ge_pct p_vdd1_uw p_vdd2_uw} {dict get $step $name}]
         lappend row [format %.4g [equation_dbm $reference [dict get $step vdd2]]]
+        if {[dict size $model]} {
+            set level [format %.4f [dict get $step vdd2]]
+            if {![dict exists $model $level]} {
+                fail "the model has no step at VDD2 [dict get $step vdd2]"
+            }
+            foreach name {pout_dbm de_pct ge_pct} {
+                lappend row [dict get $model $level $name]
+            }
+        }
         append text [join $row] \n
     }
     return $text
@@ -125,7 +153,7 @@ proc plots::steps_script {data png run} {
     return [string map [list @DATA@ $data @PNG@ $png @VDD2@ $design_vdd2 @RUN@ $run] {
 set terminal png size 640,620 font ",10" noenhanced
 set output "@PNG@"
-set multiplot layout 2,1 title "cw at typical on the extracted core, VDD2 steps\n(@RUN@)"
+set multiplot layout 2,1 title "cw at typical on the extracted core and on the model, VDD2 steps\n(@RUN@)"
 set grid
 set key bottom right
 set xrange [0.125:0.375]
@@ -135,7 +163,8 @@ set format x "%.2f"
 set ylabel "Output power (dBm)"
 set xlabel ""
 plot "@DATA@" using 1:7 title "equation (1), VDD2 squared from @VDD2@ V" smooth csplines dashtype 2 linecolor rgb "gray40", \
-     "@DATA@" using 1:2 title "extracted core" with points pointtype 7 pointsize 1.2 linecolor rgb "#1f5fa8"
+     "@DATA@" using 1:2 title "extracted core" with points pointtype 7 pointsize 1.2 linecolor rgb "#1f5fa8", \
+     "@DATA@" using 1:8 title "model fitted at 0.25 V" with points pointtype 6 pointsize 2 linecolor rgb "#c0392b"
 
 # efficiencies
 set ylabel "Efficiency (%)"
@@ -143,7 +172,9 @@ set xlabel "VDD2 (V)"
 set yrange [0:60]
 set key bottom right
 plot "@DATA@" using 1:3 title "drain, extracted core" with linespoints pointtype 7 linecolor rgb "#1f5fa8", \
-     "@DATA@" using 1:4 title "global, extracted core" with linespoints pointtype 5 linecolor rgb "#c0392b"
+     "@DATA@" using 1:4 title "global, extracted core" with linespoints pointtype 5 linecolor rgb "#c0392b", \
+     "@DATA@" using 1:9 title "drain, model" with points pointtype 6 pointsize 2 linecolor rgb "#1f5fa8", \
+     "@DATA@" using 1:10 title "global, model" with points pointtype 4 pointsize 2 linecolor rgb "#c0392b"
 unset multiplot
 }]
 }
@@ -155,7 +186,7 @@ unset multiplot
 proc plots::read_table {path columns} {
     set rows {}
     set number 0
-    foreach line [split [file_text $path] \n] {
+    foreach line [split [spice::read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq {} || [string index $line 0] eq "#"} {
@@ -213,8 +244,8 @@ plot "@DATA@" using 1:2 title "model" with lines linecolor rgb "#c0392b"
 
 proc plots::draw {work name data script png} {
     variable png_limit
-    write_text [file join $work $name.dat] $data
-    write_text [file join $work $name.gp] $script
+    spice::write_text [file join $work $name.dat] $data
+    spice::write_text [file join $work $name.gp] $script
     file delete $png
     if {[catch {exec gnuplot [file join $work $name.gp] 2>@1} output]} {
         fail "gnuplot failed on $name.gp: $output"
@@ -247,9 +278,10 @@ proc plots::main {arguments} {
     # VDD2 steps
     set folder [file join $root runs vdd2-steps]
     set steps [read_steps $folder]
+    set model [read_model_steps [file join $folder model_typical_steps.txt]]
     set data [file join $work vdd2_steps.dat]
     set png [file join $out vdd2_steps.png]
-    draw $work vdd2_steps [steps_data $steps] [steps_script $data $png "make steps, [run_name $folder]"] $png
+    draw $work vdd2_steps [steps_data $steps $model] [steps_script $data $png "make steps, [run_name $folder]"] $png
 
     # model bench
     if {[llength $arguments]} {

@@ -43,6 +43,9 @@ namespace eval fit {
     variable quantities {a_on idd1_on idd2_on idd1_off idd2_off}
     variable axes {dvdd1 dvdd2 dpin}
 
+    # The seven runs are independent, so they run this many at a time.
+    variable lanes 3
+
     variable card_file stadua_fit.mod
     variable model_name stadua_fit
     # where the tables go
@@ -71,33 +74,6 @@ proc fit::carrier_amplitude {pin} {
     return [expr {sqrt(8.0 * $source_ohm * 1e-3 * pow(10.0, $pin / 10.0))}]
 }
 
-proc fit::read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Netlist lines with comments dropped and continuations joined
-proc fit::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
 # The cw deck for one point: supplies, carrier and data set for the point, data falling after
 # the on window, and the drawn core taken from the corner's netlist
 proc fit::deck {cw_text point header netlist root} {
@@ -111,7 +87,7 @@ proc fit::deck {cw_text point header netlist root} {
         [format "* fit %s: VDD1 %.4g V, VDD2 %.4g V, carrier %.4g dBm" $name $vdd1 $vdd2 $pin] \
         ".include $header" ".include $netlist"]
     set replaced {vvdd1 0 vvdd2 0 vcarrier 0 vdata 0 ven 0 .save 0 tran 0 write 0}
-    foreach line [logical_lines $cw_text] {
+    foreach line [spice::netlist_lines $cw_text] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {[dict exists $replaced $keyword]} {
@@ -177,7 +153,7 @@ proc fit::write_deck {folder point} {
             fail "environment variable $name does not name a readable file"
         }
     }
-    set text [deck [read_text [file join $fit_root benches cw.sp]] $point \
+    set text [deck [spice::read_text [file join $fit_root benches cw.sp]] $point \
         $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fit_root]
     set path [file join $folder fit_[lindex $point 0].sp]
     set channel [open $path w]
@@ -496,20 +472,27 @@ proc fit::print_tables {points measured solution} {
 
 # Runs the star in the folder, one run after another, and writes the model card there.
 # Returns the parameters, the card's path and the figures to print.
-proc fit::run {{folder .}} {
+# The whole fit in a folder. Decks of the caller's, already written there, can be named in
+# also to share the fit's lanes; their raw files come back under the key also.
+proc fit::run {{folder .} {also {}}} {
     variable quantities
     variable card_file
+    variable lanes
     set points [points [efficiency::corner_voltage SIGNOFF_VDD] [efficiency::corner_voltage SIGNOFF_VDD2]]
 
     set here [pwd]
     cd $folder
     set status [catch {
-        set measured {}
+        set names {}
         foreach point $points {
-            set name fit_[lindex $point 0]
             write_deck . $point
-            file delete $name.raw
-            lappend measured [measure [spice::run $name] $point]
+            lappend names fit_[lindex $point 0]
+        }
+        # the caller's decks first, since they are the longer runs
+        set raws [spice::run_all [concat $also $names] $lanes]
+        set measured {}
+        foreach point $points raw [lrange $raws [llength $also] end] {
+            lappend measured [measure $raw $point]
         }
     } message options]
     cd $here
@@ -540,7 +523,7 @@ proc fit::run {{folder .}} {
     foreach quantity $quantities {
         dict set figures ${quantity}_residual_pct [largest [dict get $solution residuals $quantity]]
     }
-    return [dict create parameters $parameters card $card figures $figures]
+    return [dict create parameters $parameters card $card figures $figures also [lrange $raws 0 [llength $also]-1]]
 }
 
 if {[report::is_main]} {

@@ -10,14 +10,14 @@ proc steps::run {folder card vdd vdd2} {
     global root env
     set name [format "step_%03.0f" [expr {1000 * $vdd2}]]
     set header [file join $folder $name.header]
-    model::write_text $header ".param vdd=$vdd\n.param vdd2=$vdd2"
+    spice::write_text $header ".param vdd=$vdd\n.param vdd2=$vdd2\n"
     set env(SIGNOFF_HEADER) $header
     model::deck [file join $folder $name.sp] $card model "Vdata data_src 0 {vdd}"
 
     # the model's compiled code, loaded the way signoff loads it
     set init [file join $folder init]
     file mkdir $init
-    model::write_text [file join $init .spiceinit] "set num_threads=1\nosdi '[file join $root build model stadua_tx.osdi]'"
+    spice::write_text [file join $init .spiceinit] "set num_threads=1\nosdi '[file join $root build model stadua_tx.osdi]'\n"
     set env(SPICE_USERINIT_DIR) $init
 
     set here [pwd]

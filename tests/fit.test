@@ -121,7 +121,7 @@ test fit-12 {deck for a point: its supplies, carrier, data and enable} -body {
 test fit-13 {every other line of the cw bench kept as it is} -body {
     set deck [point_deck {test 0.768 0.275 -8}]
     set lost {}
-    foreach line [fit::logical_lines [file_text [file join $root benches cw.sp]]] {
+    foreach line [spice::netlist_lines [file_text [file join $root benches cw.sp]]] {
         if {![regexp {^(\.include|V|\.save|tran|write)} $line] && [lsearch -exact $deck $line] < 0} {
             lappend lost $line
         }

@@ -187,4 +187,41 @@ test logged-3 {a missing key fails} -body {
     lindex [logged "record_energy 1\n"] 0
 } -result 1
 
+# decks run side by side
+proc small_deck {name body} {
+    global scratch
+    set folder [file join $scratch lanes]
+    file mkdir $folder
+    write_text [file join $folder $name.sp] "* $name\n$body\n.control\nset filetype=ascii\ntran 1n 10n\nwrite $name.raw\n.endc\n.end\n"
+    return $folder
+}
+
+proc run_lanes {names lanes} {
+    global scratch
+    set here [pwd]
+    cd [file join $scratch lanes]
+    set status [catch {spice::run_all $names $lanes} result]
+    cd $here
+    list $status $result
+}
+
+test lanes-1 {three decks on two lanes come back in the order given} -body {
+    foreach {name volts} {first 1 second 2 third 3} {
+        small_deck $name "V1 a 0 $volts\nR1 a 0 1k"
+    }
+    lassign [run_lanes {third first second} 2] status raws
+    set levels {}
+    foreach raw $raws {
+        set run [rawfile::read $raw]
+        lappend levels [format %.1f [lindex [rawfile::vector $run v(a)] end]]
+    }
+    list $status $levels
+} -result {0 {3.0 1.0 2.0}}
+
+test lanes-2 {a deck that ngspice cannot run fails the lot, by name} -body {
+    small_deck good "V1 a 0 1\nR1 a 0 1k"
+    small_deck broken "V1 a 0 1\nX1 a 0 nowhere"
+    run_lanes {good broken} 2
+} -match glob -result {1 {*broken*}}
+
 cleanupTests

@@ -66,6 +66,37 @@ test steps-11 {missing folder} -body {
     plots::read_steps [file join $scratch nowhere]
 } -returnCodes error -match glob -result {*holds 0 step files, fewer than two}
 
+# model steps
+
+proc model_steps {levels} {
+    global scratch
+    set text ""
+    foreach {vdd2 pout} $levels {
+        append text "model vdd2=$vdd2: pout_dbm=$pout, de_pct=49.5, ge_pct=11.9, p_vdd1_uw=29.09, p_vdd2_uw=9.22\n"
+    }
+    write_text [file join $scratch model_steps.txt] $text
+}
+
+test model-steps-1 {the model's columns follow the step at the same VDD2} -body {
+    set steps [plots::read_steps [step_folder with_model {0.15 -23.4 0.25 -19.0}]]
+    set model [plots::read_model_steps [model_steps {0.250 -18.9 0.150 -23.3}]]
+    lrange [split [plots::steps_data $steps $model] \n] 1 2
+} -result {{0.15 -23.4 49.8 17.8 29.33 16.29 -23.44 -23.3 49.5 11.9} {0.25 -19.0 49.8 17.8 29.33 16.29 -19 -18.9 49.5 11.9}}
+
+test model-steps-2 {a step that the model lacks} -body {
+    set steps [plots::read_steps [step_folder model_short {0.15 -23.4 0.25 -19.0 0.35 -16.1}]]
+    plots::steps_data $steps [plots::read_model_steps [model_steps {0.150 -23.3 0.250 -18.9}]]
+} -returnCodes error -result {the model has no step at VDD2 0.35}
+
+test model-steps-3 {a garbled model line} -body {
+    plots::read_model_steps [write_text [file join $scratch model_bad.txt] \
+        "model vdd2=0.150: pout_dbm=-23.4, de_pct=4x9\nmodel vdd2=0.250: pout_dbm=-19, de_pct=49, ge_pct=23\n"]
+} -returnCodes error -match glob -result {*cannot read 'de_pct=4x9'}
+
+test model-steps-4 {a model run that printed no steps} -body {
+    plots::read_model_steps [write_text [file join $scratch model_none.txt] "steps: no fitted card\n"]
+} -returnCodes error -match glob -result {*holds 0 model steps, fewer than two}
+
 # model bench files
 
 set model_run [file join $root tests cases model_run]

@@ -443,7 +443,7 @@ test blocks-6 {each block on its own supply, every other line of the cw bench ke
     set folder [blocks_root]
     set deck [write_blocks_deck $folder]
     set kept {}
-    foreach line [blocks::logical_lines [file_text [file join $root benches cw.sp]]] {
+    foreach line [spice::netlist_lines [file_text [file join $root benches cw.sp]]] {
         if {![regexp {^(\.include|XTX|\.save|write)} $line] && [lsearch -exact $deck $line] < 0} {
             lappend kept "lost: $line"
         }

@@ -1,0 +1,12 @@
+Two layout builds at once
+=========================
+
+With a second circuit fault in signoff/stadua.toml, both faults' builds ran ``make layout`` at
+the same time in their copies of the tree, and one failed on import of the kit's PCell library
+(``FileNotFoundError: /tmp/via_stack_code_pre.py``). The library preprocesses its via-stack
+module into a file of fixed name in the temporary folder and deletes it after loading, so the
+second build lost the file to the first. signoff counts a failed build as no catch, and the
+faults check failed with weak_driver_pulldown uncaught.
+
+The Makefile now draws the core with TMPDIR pointing at the tree's own build/tmp, so copies
+never share that file. Seen in a clean-clone CI run of commit 5293939.

@@ -60,6 +60,10 @@ Each cell gives the figure on the extracted core first and on the schematic seco
 | Drain impedance phase at f0 (deg) (network.z_f0_deg) |  | 23.36 / 24.79 | 25.53 / 27.58 | 21.22 / 23.25 | 21.28 / 23.29 | 25.57 / 27.58 |  |
 | Receiver VDD1 power (uW), leaf schematic (blocks.p_rx_uw) |  | 9.26 | 7.27 | 7.27 | 17.89 | 17.95 |  |
 | Driver VDD1 power (uW), leaf schematic (blocks.p_driver_uw) |  | 16.38 | 13.79 | 13.90 | 22.31 | 21.76 |  |
+| Model, total supply current over 1-0-1 against the transistors (%) (model.current_error_pct) | at most 10 | 0.078 |  0.41 |  | 0.17 |  | 9.59 (slow_cold) |
+| Model, output power in the first bit (dBm) (model.pout_dbm) | -22 to -18, our own | -18.98 | -20.29 |  | -19.06 |  | 0.98 (typical) |
+| Model, energy per bit over 64 pseudo-random bits (pJ) (model.energy_pj_per_bit) | at most 45 at typical, stretch | 28.71 | 23.61 |  | 40.10 |  | 16.29 (typical) |
+| Model, 99% occupied bandwidth of the pseudo-random sequence (MHz) (model.obw_mhz) |  | 28.97 | 27.59 |  | 24.98 |  |  |
 
 Over ten fixed-seed mismatch samples (`signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2`, extracted core first, schematic second):
 
@@ -77,11 +81,11 @@ Against the schematic, the wiring of the drawn core costs up to 0.19 dB of outpu
 
 The crossings outside the locked corners are in doc/design_review.rst and runs/crossings.
 
-The behavioural model and its row model_supply_current are not built yet and stand in signoff/pending, with the model's planted fault. doc/datasheet.md gathers the extracted and schematic figures of every row with their runs, and leaves the model's rows without figures until the model bench exists.
+The model rows come from the model bench (`signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/model_CORNER`, printed lines in runs/figures/model), at the three corners of model_supply_current. It fits the Verilog-A model to seven cw runs of the extracted stage at the corner, runs the 1-0-1 pattern on the transistors and on the model, and then 64 pseudo-random bits on the model alone. The model's mean supply current over the pattern lies within 0.5% of the transistors' at each corner, and it runs the pattern about 250 times faster. The [datasheet](doc/datasheet.md) gathers every row's figures with their runs, the model's spectrum and envelope, and the pins, passives and layout size.
 
 ## Output power against VDD2
 
-`make steps` runs the cw bench at typical on the extracted core with VDD2 at 0.15, 0.20, 0.25, 0.30 and 0.35 V (`signoff sim ... --at vdd2=LEVEL`), and keeps the printed lines in runs/vdd2-steps. Output power goes from -23.40 to -16.06 dBm and follows VDD2 squared, as equation (1) of Iguchi et al. (section II) has it, within 0.02 dB. Drain efficiency stays at 49.7 to 50.0%. runs/vdd2-steps.md holds the table, with room for the model's columns at the same levels, and doc/vdd2_steps.png the plot. This is the groundwork for an integrated output-power step.
+`make steps` runs the cw bench at typical on the extracted core with VDD2 at 0.15, 0.20, 0.25, 0.30 and 0.35 V (`signoff sim ... --at vdd2=LEVEL`), and keeps the printed lines in runs/vdd2-steps. Output power goes from -23.40 to -16.06 dBm and follows VDD2 squared, as equation (1) of Iguchi et al. (section II) has it, within 0.02 dB. Drain efficiency stays at 49.7 to 50.0%. The model fitted at typical, evaluated at the same levels by model/steps.tcl, lies within 0.01 dB of the extracted core's output power at every level, although its fit spans only 0.225 to 0.275 V. runs/vdd2-steps.md holds the table and doc/vdd2_steps.png the plot. This is the groundwork for an integrated output-power step.
 
 ## Layout
 
@@ -117,7 +121,7 @@ These are from `signoff sim signoff/stadua_core.toml core --corner CORNER --samp
 
 signoff/stadua.toml lists stadua_core with its layout and parasitics = "c", so every deck that includes the core runs on the extracted netlist, the 1-0-1 pattern included. The leaf cells are listed beside it, because rx_loop and blocks rewrite the leaf cells' netlists. Those two benches run on the leaf schematics, since the extracted core holds no leaf subcircuits, and each prints a line that says so. The startup and nocarrier benches save the receiver's input under both its schematic name (xtx.xcore.xrx.inp) and its extracted one (xtx.xcore.xrx_inp), and their measurements take the one that the run holds.
 
-Two planted faults are run by `signoff run`: the layout fault above, in signoff/stadua_core.toml, and tests/faults/weak_driver_pulldown.patch in signoff/stadua.toml, a driver whose output NMOS is drawn at a tenth of its width in the schematic and the layout table. The switch gate then falls slowly and the switch stays on for most of the period, so the drain_efficiency row of the cw bench must fail; when the patch was first tried at typical (commit efaecd1), the faulty copy gave 22.6% drain efficiency at a gate duty of 68%.
+Three planted faults are run by `signoff run`: the layout fault above, in signoff/stadua_core.toml, and two circuit faults in signoff/stadua.toml. One is tests/faults/weak_driver_pulldown.patch, a driver whose output NMOS is drawn at a tenth of its width in the schematic and the layout table. The switch gate then falls slowly and the switch stays on for most of the period, so the drain_efficiency row of the cw bench must fail; when the patch was first tried at typical (commit efaecd1), the faulty copy gave 22.6% drain efficiency at a gate duty of 68%. The other, tests/faults/oversized_dc_block.patch, draws the drain's DC block C_dc with the plate of a C_2 half (1.55 pF for 0.62 pF), which pulls the drain's load down to about 400 ohm and raises the output power. The model, fitted to that stage, must then fail model_output_power. At slow_cold, where the margin is least, the faulty copy gave -17.11 dBm on the model (runs/second-fault.md).
 
 ## Set-up
 
@@ -125,11 +129,12 @@ Two commands do all of the set-up on a machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs every bench of the whole stage at the typical corner |
+| `make sim` | runs every bench of the whole stage at the typical corner, the model bench included |
 | `make layout` | draws the core into build/layout/stadua_core.gds |
-| `make test` | draws the core, runs the measurement tests, `signoff run` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
+| `make model` | compiles model/stadua_tx.va with OpenVAF into build/model/stadua_tx.osdi |
+| `make test` | draws the core, compiles the model, runs the measurement tests, `signoff run` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
 | `make picture` | redraws doc/stadua_core_layout.png from the layout |
-| `make steps` | runs the cw bench at typical at five VDD2 levels, two at a time, into runs/vdd2-steps (not part of CI) |
+| `make steps` | runs the cw bench at typical at five VDD2 levels, two at a time, then the model bench at typical and the fitted model at the same levels, into runs/vdd2-steps (not part of CI) |
 | `make plots` | installs gnuplot-nox when gnuplot is missing and redraws doc/vdd2_steps.png; `MODEL_RUN=FOLDER` adds the model bench's envelope and spectrum |
 
 `make crossings` runs the benches at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, and keeps the output under runs/crossings. CI (.ci/run) installs what it needs from Debian and then runs `make test`.
@@ -140,6 +145,7 @@ Two commands do all of the set-up on a machine with the tools below.
 |---|---|
 | `signoff` | the project's sign-off: it runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 with the kit's OSDI models | simulation |
+| OpenVAF | compiling the Verilog-A model; it has no Debian package, so CI stops when it is missing |
 | tclsh 8.6 with tcltest | measurements and their tests |
 | IHP SG13G2 kit under $PDK_ROOT | devices, corner models and layout PCells |
 | Python with KLayout's module ($PYTHON_EXE) | drawing the core and its picture |
@@ -152,7 +158,8 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: stadua_rx, stadua_ook, stadua_driver, stadua_switch, stadua_core, stadua_tx and the coil model |
-| benches/ | ngspice testbenches (cw, cw_weak, tx, startup, nocarrier, network), and the command benches rx_loop and blocks |
+| benches/ | ngspice testbenches (cw, cw_weak, tx, startup, nocarrier, network), and the command benches rx_loop, blocks and model |
+| model/ | the Verilog-A model of the stage, its fit (fit.tcl) and the VDD2 steps on it (steps.tcl) |
 | meas/ | Tcl measurements run after each bench |
 | tests/ | tests of the measurements (`tclsh tests/all.tcl`), and the planted layout and circuit faults in tests/faults |
 | signoff/ | the configurations of the stage and of the drawn core, the locked limits and the open items |

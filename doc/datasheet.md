@@ -162,20 +162,49 @@ Ten fixed-seed mismatch samples of the cw bench at each of the three corners whe
 
 The gate duty under mismatch at sc_hc is the closest approach to any row.
 
-### Model rows
+### Model
 
-These figures will come from the model bench, which runs the Verilog-A envelope model (model/stadua_tx.va) fitted to the extracted stage. The bench is not built yet, so the rows have no figures. model_supply_current stands in signoff/pending, and model_output_power, a row of our own, comes with the bench.
+The Verilog-A model (model/stadua_tx.va, compiled by `make model`) stands for the whole stage with the pins of stadua_tx. An internal RC node follows data and en and sets the envelope of a 315 MHz carrier into the load. The on-state carrier amplitude and both supply currents, on and off, are first-order functions of VDD1, VDD2 and the carrier's input power about the corner's point. The model bench (benches/model.tcl) fits them at each corner from seven cw runs of the extracted stage (model/fit.tcl, a star of VDD1 at 0.96 and 1.04 of its value, VDD2 at 0.9 and 1.1 and the carrier at -12 and -8 dBm about the centre), and takes the envelope's time constant from the ring-down after data falls. The bench then runs the tx deck on the transistors and on the model and compares the total supply current over the 1-0-1 pattern. Last, it sends 64 bits of PRBS7 at 1 Mb/s through the model alone and takes the spectrum at the load from one period of the sequence (64 us, 2^20 points, 15.625 kHz bins).
 
-| Row (figure) | Limit | Corners |
-|---|---|---|
-| model_supply_current (model.current_error_pct) | at most 10%, total supply current against transistors | typical, slow_cold, fast_hot |
-| model_output_power (model.pout_dbm) | -22 to -18 dBm, a row of our own | typical, slow_cold, fast_hot |
-| energy_per_bit_stretch (model.energy_pj_per_bit) | at most 45 pJ over a 64-bit pseudo-random sequence, stretch | typical |
+The figures below come from `signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/model_CORNER`, kept in runs/figures/model/model_CORNER.txt. The model runs at the three corners of its locked row.
 
-`make plots MODEL_RUN=FOLDER` draws the model bench's 1-0-1 envelope against the transistors and its pseudo-random spectrum into doc/model_envelope.png and doc/model_spectrum.png.
+| Row (figure) | Limit | typical | slow_cold | fast_hot | Margin |
+|---|---|---|---|---|---|
+| model_supply_current (model.current_error_pct) | at most 10% | 0.078 | 0.41 | 0.17 | 9.59 (slow_cold) |
+| model_output_power (model.pout_dbm), a row of our own | -22 to -18 dBm | -18.98 | -20.29 | -19.06 | 0.98 (typical) |
+| energy_per_bit_stretch (model.energy_pj_per_bit) | at most 45 pJ, stretch, typical | 28.71 | 23.61 | 40.10 | 16.29 (typical) |
+
+The stretch row is judged at typical only. The other corners are printed by the bench and given here for the designer.
+
+| Figure of the model bench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Mean supply current over 1-0-1, transistors (uA) | 96.14 | 82.23 | 107.4 |
+| Mean supply current over 1-0-1, model (uA) | 96.06 | 81.90 | 107.2 |
+| VDD1 current error (%) | -0.07 | -0.25 | 0.07 |
+| VDD2 current error (%) | -0.08 | -0.48 | -0.30 |
+| Output power, model, first bit (dBm) | -18.98 | -20.29 | -19.06 |
+| Output power, model against transistors (dB) | -0.006 | -0.040 | -0.006 |
+| Drain efficiency, model (%) | 49.84 | 46.64 | 46.11 |
+| Global efficiency, model (%) | 23.01 | 20.74 | 17.48 |
+| Envelope time constant, fitted (ns) | 2.43 | 2.68 | 3.57 |
+| Largest fit residual, on-state quantities (%) | 0.17 | 0.49 | 0.33 |
+| PRBS carrier line (dBm) | -26.49 | -27.80 | -26.58 |
+| PRBS strongest sideband within 10 MHz (dBc) | -13.15 at -0.109 MHz | -13.15 at -0.109 MHz | -13.15 at -0.109 MHz |
+| PRBS 99% occupied bandwidth (MHz) | 28.97 | 27.59 | 24.98 |
+| Run time, transistors over model, 1-0-1 | 252 | 244 | 291 |
+
+The carrier line holds 42% of the record's power, because the sequence is high for 27 of its 64 bits. The strongest sideband is the data's own line nearest the carrier, at seven bins of 15.625 kHz, and it is the same at every corner because the data sets it. The occupied bandwidth is wide because the data has 5 ns edges and the stage follows them within a few nanoseconds, so the spectrum keeps the sinc squared skirts of rectangular keying (doc/model_spectrum.png). Shaping the data's edges before the stage would narrow it. The run times are CPU times of the transient analysis that ngspice reports, and move with the machine's load. The off-state VDD2 current is fitted but is leakage of a few nA or less, and at slow_cold the fit reads the choke's ring-down tail in its place (runs/model-fit.md).
+
+The model starts to drop the carrier when data crosses VDD1/2, while the stage holds full amplitude about 3.5 ns longer through the OOK gate and driver. The model has no delay, because OpenVAF supports no absdelay or transition, and the error is under 0.4% of a bit.
+
+![1-0-1 envelope, transistors against the model, typical](model_envelope.png)
+
+![Spectrum of 64 pseudo-random bits on the model, typical](model_spectrum.png)
+
+The model's fit and the records of its ring-down measurement are in runs/model-fit.md.
 
 ## Output power against VDD2
 
-Output power follows VDD2 squared, as equation (1) of "2.1 Times Increase of Drain Efficiency by Dual Supply Voltage Scheme in 315MHz Class-F Power Amplifier at Output Power of -20dBm" (Iguchi et al., section II) predicts, within 0.02 dB from 0.15 to 0.35 V at typical on the extracted core. Drain efficiency stays at 49.7 to 50.0% over that range, while global efficiency goes from 11.9% to 31.1% because VDD1 power stays near 30 uW. The table and its runs are in runs/vdd2-steps.md (`make steps`).
+The model fitted at typical, evaluated at the same levels by model/steps.tcl, lies within 0.01 dB of the extracted core's output power and within 0.05 uW of its supply powers, although its fit spans only 0.225 to 0.275 V. Output power follows VDD2 squared, as equation (1) of "2.1 Times Increase of Drain Efficiency by Dual Supply Voltage Scheme in 315MHz Class-F Power Amplifier at Output Power of -20dBm" (Iguchi et al., section II) predicts, within 0.02 dB from 0.15 to 0.35 V at typical on the extracted core. Drain efficiency stays at 49.7 to 50.0% over that range, while global efficiency goes from 11.9% to 31.1% because VDD1 power stays near 30 uW. The table and its runs are in runs/vdd2-steps.md (`make steps`).
 
 ![Output power and efficiencies against VDD2, cw at typical, extracted core](vdd2_steps.png)

@@ -25,3 +25,12 @@ and the gate duty stays inside 35 to 45%. The larger series arm lowers the step-
 high-pass section, so the drain sees 401.6 ohm at -12.3 degrees at f0 on the network bench at
 typical (`--out build/signoff/fault_network_typical`). Without the slip the README's table
 gives 1657 ohm at +23.4 degrees there (not rerun).
+
+With the model bench in place, the kept slip was run once more at slow_cold, the corner of
+least margin, on the model bench in a worktree with the patch applied after
+`make layout model`: `signoff sim signoff/stadua.toml model --corner slow_cold --samples 0
+--out build/signoff/fault_model_slow_cold`. The fit followed the faulty stage (-16.97 dBm at
+its centre, against -20.25 dBm without the slip), and the model printed model.pout_dbm =
+-17.11 dBm, 0.89 dB above its row, so model_output_power fails there. Its current still
+agreed with the transistors within 1.22%. typical and fast_hot were not run on the model bench
+with the slip; their cw figures above are 4.1 and 4.8 dB outside the window.

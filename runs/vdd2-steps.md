@@ -18,13 +18,20 @@ step by 20 log10(VDD2 / 0.25 V), because the stage's own ratio and losses are no
 
 | VDD2 (V) | Run | Output power (dBm) | Equation (1) (dBm) | Difference (dB) | Drain efficiency (%) | Global efficiency (%) | VDD1 power (uW) | VDD2 power (uW) | Model output power (dBm) | Model VDD1 power (uW) | Model VDD2 power (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.15 | `--at vdd2=0.15` | -23.40 | -23.42 | +0.02 | 49.68 | 11.94 | 29.09 | 9.199 | | | |
-| 0.20 | `--at vdd2=0.20` | -20.91 | -20.92 | +0.01 | 49.81 | 17.79 | 29.33 | 16.29 | | | |
-| 0.25 | `--at vdd2=0.25` | -18.98 | -18.98 | 0.00 | 49.91 | 23.05 | 29.57 | 25.37 | | | |
-| 0.30 | `--at vdd2=0.30` | -17.40 | -17.40 | 0.00 | 49.98 | 27.49 | 29.81 | 36.43 | | | |
-| 0.35 | `--at vdd2=0.35` | -16.06 | -16.06 | 0.00 | 50.03 | 31.13 | 30.04 | 49.47 | | | |
+| 0.15 | `--at vdd2=0.15` | -23.40 | -23.42 | +0.02 | 49.68 | 11.94 | 29.09 | 9.199 | -23.40 | 29.09 | 9.22 |
+| 0.20 | `--at vdd2=0.20` | -20.91 | -20.92 | +0.01 | 49.81 | 17.79 | 29.33 | 16.29 | -20.91 | 29.33 | 16.29 |
+| 0.25 | `--at vdd2=0.25` | -18.98 | -18.98 | 0.00 | 49.91 | 23.05 | 29.57 | 25.37 | -18.98 | 29.57 | 25.37 |
+| 0.30 | `--at vdd2=0.30` | -17.40 | -17.40 | 0.00 | 49.98 | 27.49 | 29.81 | 36.43 | -17.40 | 29.80 | 36.44 |
+| 0.35 | `--at vdd2=0.35` | -16.06 | -16.06 | 0.00 | 50.03 | 31.13 | 30.04 | 49.47 | -16.07 | 30.04 | 49.51 |
 
-The model's columns stay empty until the model bench runs at the same levels.
+The model's columns come from the card that the model bench fitted at typical
+(`signoff sim signoff/stadua.toml model --corner typical --samples 0 --out build/signoff/model_typical`,
+printed lines in runs/vdd2-steps/model_typical.txt), evaluated with data held high at each
+level by `tclsh model/steps.tcl build/signoff/model_typical/spec/model/typical 0.8 0.15 0.20 0.25 0.30 0.35`
+(runs/vdd2-steps/model_typical_steps.txt). The fit spans only 0.225 to 0.275 V, so the outer
+levels are extrapolated along the fitted VDD2 slopes. `make steps` makes the same two steps under
+build/signoff/step.model. The model's output power lies within 0.01 dB of the extracted stage
+at every level, and its supply powers within 0.05 uW.
 
 Output power follows VDD2 squared within 0.02 dB over the whole range, 7.3 dB in all. The
 VDD2 power follows it too (its current rises from 61 to 141 uA in proportion to VDD2), so the

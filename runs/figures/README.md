@@ -9,8 +9,14 @@ BENCH_CORNER.txt; cwmm_CORNER.txt is cw with ten mismatch samples.
 | extracted/ | `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out build/signoff/e_BENCH_CORNER`; core_CORNER.txt from signoff/stadua_core.toml |
 | schematic/ | the same with `--schematic` and `--out build/signoff/s_BENCH_CORNER` |
 | both, cwmm | `signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2`, with `--schematic` in schematic/ |
+| model/ | `signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/model_CORNER`, at typical, slow_cold and fast_hot |
 
 The extracted nocarrier files come from runs made after the nocarrier bench was given
 `as_printed = ["idd2_ua"]`; before it, signoff read the figure as one that lacks its unit's
 prefix and left the row unmeasured at typical and the slow corners. The rx_loop and blocks files
 sit in schematic/ only, because those two benches run on the leaf schematics either way.
+
+The model files come from the model bench of commit 5293939, on the same circuits and layout.
+The typical run was made while the model still had a leakage parameter, a_off, that the fit
+never set. It stood at zero, and commit c33632e removed it, so the figures are those of the
+model as committed.
