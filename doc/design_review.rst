@@ -187,7 +187,8 @@ model. It estimated about 30 pJ a bit against the 45 pJ stretch row. The model b
 28.71 pJ at typical over 64 pseudo-random bits (runs/figures/model/model_typical.txt), and
 40.10 pJ at fast_hot, where the row does not apply. It estimated about 12 minutes of CI on 8
 cores. The model bench has since added its fit, the 1-0-1 pattern on the transistors and its
-planted fault at three corners each, and CI now takes the time given in the README.
+planted fault at three corners each. ``.ci/run`` on a clean clone of commit 9603458 took
+1065 s on 8 cores, with the model bench's eight transistor runs three at a time.
 
 Crossings
 ---------

@@ -3,7 +3,8 @@
 // An internal node follows the keyed data through an RC and sets the envelope of a 315 MHz
 // carrier into the load. The on-state load amplitude and both supply currents, on and off,
 // are first-order functions of VDD1, VDD2 and the carrier's input power about the point of
-// the fit. Every fitted parameter defaults to zero, because model/fit.tcl writes them all.
+// the fit. The amplitude and currents default to zero, so a card that model/fit.tcl did
+// not write sends and draws nothing.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -90,8 +91,9 @@ module stadua_tx(vdd1, vdd2, vss, carrier, data, en, out);
         I(out, vss) <+ (V(out, vss) - (rout + rload) / rload * amplitude * V(envelope)
                         * sin(`M_TWO_PI * f0 * $abstime)) / rout;
 
-        // carrier and data inputs draw no current
+        // carrier, data and en draw no current
         I(carrier, vss) <+ 0;
         I(data, vss) <+ 0;
+        I(en, vss) <+ 0;
     end
 endmodule

@@ -28,7 +28,7 @@ An off-chip coil L_in (88 nH) and an on-chip capacitor C_pad (2.5 pF) step the -
 
 ## Results
 
-Each cell gives the figure on the extracted core first and on the schematic second. The extracted figures are from `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out build/signoff/e_BENCH_CORNER`, which runs the netlists, extracted core and seeds that `signoff run` configures. `.ci/run` on a clean clone of commit b9725ca, with an empty HOME on 8 cores, printed the same extracted figures in its table (build/signoff/stadua/spec/table.md) and took 783 s; the schematic figures from the same command with `--schematic` (`--out build/signoff/s_BENCH_CORNER`). Both are of commit 4287ae8's circuits and layout, one bench at one corner a command, and the printed lines are kept in runs/figures and copied into this table. rx_loop and blocks rewrite the leaf cells' netlists, which the extracted core does not hold, so they run on the leaf schematics in both cases and print a line that says so; their rows show one figure. The margin is the distance to the nearer edge of the row at the corner where it is least, extracted first. sc_hc and fh_lc are slow_cold_high_cap and fast_hot_low_cap.
+Each cell gives the figure on the extracted core first and on the schematic second. The extracted figures are from `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out build/signoff/e_BENCH_CORNER`, which runs the netlists, extracted core and seeds that `signoff run` configures. `.ci/run` on a clean clone of commit 9603458, with an empty HOME on 8 cores, printed the same extracted figures and the model's in its table (build/signoff/stadua/spec/table.md), ended SIGNOFF PASS on both configurations and took 1065 s; the schematic figures from the same command with `--schematic` (`--out build/signoff/s_BENCH_CORNER`). Both are of commit 4287ae8's circuits and layout, one bench at one corner a command, and the printed lines are kept in runs/figures and copied into this table. rx_loop and blocks rewrite the leaf cells' netlists, which the extracted core does not hold, so they run on the leaf schematics in both cases and print a line that says so; their rows show one figure. The margin is the distance to the nearer edge of the row at the corner where it is least, extracted first. sc_hc and fh_lc are slow_cold_high_cap and fast_hot_low_cap.
 
 | Figure | Row | typical | slow_cold | sc_hc | fast_hot | fh_lc | Margin at the worst corner |
 |---|---|---|---|---|---|---|---|
