@@ -29,12 +29,9 @@ $(MODEL): model/stadua_tx.va
 # drawn core, never committed
 layout: $(GDS)
 
-# The kit's PCell library writes and deletes a fixed file name in the temporary folder while
-# it loads, so two copies drawn at once (two faults' builds) break each other. Each tree gets
-# its own folder.
 $(GDS): layout/stadua_core.py
-	@mkdir -p $(dir $@) build/tmp
-	TMPDIR=$(abspath build/tmp) $(PYTHON) layout/stadua_core.py $@
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/stadua_core.py $@
 
 # picture of the core for the docs, committed
 picture: doc/stadua_core_layout.png

@@ -1,9 +1,19 @@
 # stadua_core layout from the SG13G2 PCells: python3 layout/stadua_core.py OUT.gds
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
 sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes and deletes a file of fixed name in the temporary folder
+# while it loads, so two drawings at once (two faults' builds) break each other. Each run
+# gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="stadua_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 

@@ -24,11 +24,9 @@ proc cw::measure {path vdd vdd2} {
 
     # output, and whether it has settled
     set spectrum [efficiency::load_spectrum $run out $carrier $window]
-    set t_half [expr {$t_start + 0.5 * ($t_end - $t_start)}]
-    set early [efficiency::carrier_dbm $run out $carrier [list $t_start $t_half]]
-    set late [efficiency::carrier_dbm $run out $carrier [list $t_half $t_end]]
-    if {abs($late - $early) > $settled_db} {
-        efficiency::fail "output has not settled: [format %.3f $early] dBm, then [format %.3f $late] dBm"
+    set settle [efficiency::settle_db $run out $carrier $window]
+    if {abs($settle) > $settled_db} {
+        efficiency::fail "output has not settled: [format %.3f $settle] dB between the window's halves"
     }
 
     # supplies
@@ -64,7 +62,7 @@ proc cw::measure {path vdd vdd2} {
         gate_low_pct [expr {100.0 * [waveform::minimum $time $gate $window] / $vdd}] \
         gate_high_pct [expr {100.0 * [waveform::maximum $time $gate $window] / $vdd}] \
         drain_on_mv [expr {1e3 * $drain_sum / [llength $turn_on]}] \
-        settle_db [expr {$late - $early}]]
+        settle_db $settle]
 }
 
 # Raw file of the bench named on the command line (cw when none is), in the run folder

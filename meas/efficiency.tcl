@@ -56,6 +56,16 @@ proc efficiency::carrier_dbm {run node frequency window} {
     return [expr {10.0 * log10([carrier_power $amplitude] / 1e-3)}]
 }
 
+# Carrier power in the second half of the window against the first, dB, to tell whether the
+# output has settled
+proc efficiency::settle_db {run node frequency window} {
+    lassign $window t_start t_end
+    set t_half [expr {$t_start + 0.5 * ($t_end - $t_start)}]
+    set early [carrier_dbm $run $node $frequency [list $t_start $t_half]]
+    set late [carrier_dbm $run $node $frequency [list $t_half $t_end]]
+    return [expr {$late - $early}]
+}
+
 # Carrier power at the load and each harmonic up to the 10th in dBc, with the
 # largest of the 4th to the 10th and its number
 proc efficiency::load_spectrum {run node frequency window} {

@@ -156,9 +156,7 @@ proc fit::write_deck {folder point} {
     set text [deck [spice::read_text [file join $fit_root benches cw.sp]] $point \
         $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fit_root]
     set path [file join $folder fit_[lindex $point 0].sp]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    spice::write_text $path $text
     return $path
 }
 
@@ -265,12 +263,9 @@ proc fit::measure {path point} {
         fail [format "point %s sends no carrier: %.3g V at the load with data high, %.3g V with data low" \
             $name $a_on $a_off]
     }
-    lassign $on t_start t_end
-    set t_half [expr {0.5 * ($t_start + $t_end)}]
-    set early [efficiency::carrier_dbm $run out $carrier [list $t_start $t_half]]
-    set late [efficiency::carrier_dbm $run out $carrier [list $t_half $t_end]]
-    if {abs($late - $early) > $settled_db} {
-        fail [format "point %s: output has not settled: %.3f dBm, then %.3f dBm" $name $early $late]
+    set settle [efficiency::settle_db $run out $carrier $on]
+    if {abs($settle) > $settled_db} {
+        fail [format "point %s: output has not settled: %.3f dB between the on window's halves" $name $settle]
     }
 
     # supplies on and off
@@ -288,7 +283,7 @@ proc fit::measure {path point} {
     set tau [ring_down $time $out $data_fall [lindex $off 0] [expr {$ring_high * $a_on}] [expr {$ring_low * $a_on}]]
     dict set figures tau $tau
     dict set figures a_off $a_off
-    dict set figures settle_db [expr {$late - $early}]
+    dict set figures settle_db $settle
     return $figures
 }
 

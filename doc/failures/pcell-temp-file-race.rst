@@ -8,5 +8,7 @@ module into a file of fixed name in the temporary folder and deletes it after lo
 second build lost the file to the first. signoff counts a failed build as no catch, and the
 faults check failed with weak_driver_pulldown uncaught.
 
-The Makefile now draws the core with TMPDIR pointing at the tree's own build/tmp, so copies
-never share that file. Seen in a clean-clone CI run of commit 5293939.
+layout/stadua_core.py now points Python's temporary folder at a fresh folder of its own before
+it imports the library, and removes it on exit, so two drawings never share that file. Commit
+9603458 first did this with TMPDIR in the Makefile, which left a hand run of the script exposed.
+Seen in a clean-clone CI run of commit 5293939.
