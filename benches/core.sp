@@ -1,5 +1,6 @@
 * core: drawn core in the stage's own network, switch gate duty with a steady carrier
 .include $ROOT/circuits/coil.spice
+.include $ROOT/circuits/pad.spice
 .include $ROOT/circuits/stadua_tx.spice
 
 * supplies

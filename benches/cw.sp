@@ -1,6 +1,7 @@
 * cw: whole stage transmitting a steady carrier
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/stadua_core.spice
+.include $ROOT/circuits/pad.spice
 .include $ROOT/circuits/stadua_tx.spice
 
 * supplies

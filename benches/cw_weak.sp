@@ -1,6 +1,7 @@
 * cw_weak: whole stage transmitting a steady carrier 3 dB below the nominal level
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/stadua_core.spice
+.include $ROOT/circuits/pad.spice
 .include $ROOT/circuits/stadua_tx.spice
 
 * supplies

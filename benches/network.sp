@@ -1,6 +1,7 @@
 * network: drain impedance and transfer to the load, stage held off
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/stadua_core.spice
+.include $ROOT/circuits/pad.spice
 .include $ROOT/circuits/stadua_tx.spice
 
 * supplies

@@ -1,6 +1,7 @@
 * nocarrier: stage enabled with data high and the carrier absent
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/stadua_core.spice
+.include $ROOT/circuits/pad.spice
 .include $ROOT/circuits/stadua_tx.spice
 
 * supplies

@@ -60,6 +60,7 @@ proc rx_loop::deck {header cells root raw} {
         ".include $cells" \
         ".include $root/circuits/coil.spice" \
         ".include $root/circuits/stadua_core.spice" \
+        ".include $root/circuits/pad.spice" \
         ".include $root/circuits/stadua_tx.spice" \
         "Vvdd1 vdd1 0 {vdd}" \
         "Vvdd2 vdd2 0 {vdd2}" \

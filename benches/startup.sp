@@ -1,6 +1,7 @@
 * startup: whole stage enabled with data high, receiver bias from precharge
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/stadua_core.spice
+.include $ROOT/circuits/pad.spice
 .include $ROOT/circuits/stadua_tx.spice
 
 * supplies

@@ -1,6 +1,7 @@
 * tx: whole stage sending 1-0-1 at 1 Mb/s
 .include $ROOT/circuits/coil.spice
 .include $ROOT/circuits/stadua_core.spice
+.include $ROOT/circuits/pad.spice
 .include $ROOT/circuits/stadua_tx.spice
 
 * supplies

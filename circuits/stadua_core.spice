@@ -1,6 +1,6 @@
 * stadua_core: receiver, OOK gate, driver, class-F switch and on-chip capacitors
 
-.subckt stadua_core vdd1 vss carrier data en drain trap out h2 h3
+.subckt stadua_core vdd1 vss carrier data en drain trap out h2 h3 vss_carrier
 
 XRX vdd1 vss carrier en rx_out stadua_rx
 XOOK vdd1 vss rx_out data en drv_in stadua_ook
@@ -8,7 +8,7 @@ XDRV vdd1 vss drv_in gate stadua_driver
 XSW gate drain vss stadua_switch
 
 * carrier step-up shunt arm, 2.5 pF, with L_in off chip
-XCPAD carrier vss cap_cmim w=41u l=41u
+XCPAD carrier vss_carrier cap_cmim w=41u l=41u
 
 * high-pass section, series arm, 0.62 pF
 XCDC drain trap cap_cmim w=20.26u l=20.26u

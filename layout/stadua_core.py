@@ -482,12 +482,14 @@ rect(6, cin_top.left, cin_top.top - 1.0, cin_top.left + 4.0, pad_top.bottom + 1.
 if cin_top.left + 4.0 > first_x - 2.0:
     raise SystemExit("the carrier strap runs over the divider")
 
-# XCDEC2 over XCDEC1 on both plates, XCPAD's vss plate beside it
+# XCDEC2 over XCDEC1 on both plates
 shared = (max(dec1_plate.left, dec2_plate.left) + 2.0, min(dec1_plate.right, dec2_plate.right) - 2.0)
 rect(5, shared[0], dec1_plate.top - 0.5, shared[1], dec2_plate.bottom + 0.5)
 rect(6, shared[0], dec1_top.top - 1.0, shared[1], dec2_top.bottom + 1.0)
-pad_y = pad_plate.center().y
-rect(5, pad_plate.right - 0.5, pad_y - 2.5, dec2_plate.left + 0.5, pad_y + 2.5)
+
+# XCPAD's bottom plate is the carrier's own ground and touches nothing else. It returns
+# about 3 mA of carrier through a bond of its own, which on vss would reach out through XC1.
+label(5, "vss_carrier", pad_plate.left + 1.0, pad_plate.center().y)
 
 # third-harmonic short, stacked at the right end of row B
 h3a_plate, h3a_top = cap("XCH3A", dec2_plate.right + 2.0, row_b)
@@ -506,8 +508,14 @@ h2_y = c2a_plate.center().y
 rect(5, c2a_plate.right - 0.5, h2_y - 2.5, c2b_plate.left + 0.5, h2_y + 2.5)
 label(5, "h2", c2a_plate.right + 1.0, h2_y)
 
-# XC1's vss plate down to XCPAD's, under the out bus
-rect(5, c1_plate.left + 2.0, pad_plate.top - 0.5, c1_plate.left + 7.0, c1_plate.bottom + 0.5)
+# XC1's vss plate to XCDEC2's, on Metal5 under the out bus and clear of XCPAD
+link_y = bus_y - 0.5
+if link_y - 1.0 < pad_plate.top + 1.0:
+    raise SystemExit("XC1's vss link runs into XCPAD's plate")
+link_x = dec2_plate.left + 2.0
+rect(5, c1_plate.left + 2.0, link_y - 1.0, c1_plate.left + 7.0, c1_plate.bottom + 0.5)
+rect(5, c1_plate.left + 2.0, link_y - 1.0, link_x + 5.0, link_y + 1.0)
+rect(5, link_x, dec2_plate.top - 0.5, link_x + 5.0, link_y + 1.0)
 
 # out: TopMetal1 bus between rows B and C, and a strap down the right edge to XC3
 out_x = max(h3a_top.right, h3b_top.right, c2b_plate.right) + TOP_SPACE + 0.82
