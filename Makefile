@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 # Python with the klayout module, for the layout and its picture
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/layout/stadua_core.gds
+LEF := build/layout/stadua_core.lef
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks model
 
@@ -26,12 +27,12 @@ $(MODEL): model/stadua_tx.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# drawn core, never committed
-layout: $(GDS)
+# drawn core and its LEF abstract, never committed
+layout: $(GDS) $(LEF)
 
-$(GDS): layout/stadua_core.py
-	@mkdir -p $(dir $@)
-	$(PYTHON) layout/stadua_core.py $@
+$(GDS) $(LEF) &: layout/stadua_core.py
+	@mkdir -p $(dir $(GDS))
+	$(PYTHON) layout/stadua_core.py $(GDS)
 
 # picture of the core for the docs, committed
 picture: doc/stadua_core_layout.png

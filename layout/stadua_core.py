@@ -96,10 +96,19 @@ TRACKS = {
     "rtop": 6, "data": 6,
 }
 
+# LEF pins in the schematic's port order: direction, use
+PORTS = {
+    "vdd1": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "carrier": ("INPUT", "ANALOG"),
+    "data": ("INPUT", "SIGNAL"), "en": ("INPUT", "SIGNAL"), "drain": ("INOUT", "ANALOG"),
+    "trap": ("INOUT", "ANALOG"), "out": ("OUTPUT", "ANALOG"), "h2": ("INOUT", "ANALOG"),
+    "h3": ("INOUT", "ANALOG"), "vss_carrier": ("INOUT", "GROUND"),
+}
+
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0),
 }
+LEF_LAYERS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
 VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 PAD = 0.29
@@ -122,7 +131,9 @@ def rect(layer, x1, y1, x2, y2):
     info = LAYERS[layer] if layer in LAYERS else layer
     index = layout.layer(*info)
     x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
-    top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(index).insert(box)
+    return box
 
 
 def square(layer, x, y, side):
@@ -155,6 +166,18 @@ def stack(x, y, low, high):
                 rect(level, x - PAD / 2, y - height / 2, x + PAD / 2, y + height / 2)
 
 
+def cut_array(via, box, size, pitch_x, pitch_y, margin):
+    """Cuts on a grid centred in box, margin clear of its edges; returns how many."""
+    columns = int((box.width() - 2 * margin - size) / pitch_x + 1e-6) + 1
+    count = int((box.height() - 2 * margin - size) / pitch_y + 1e-6) + 1
+    x0 = snap(box.center().x - (columns - 1) * pitch_x / 2)
+    y0 = snap(box.center().y - (count - 1) * pitch_y / 2)
+    for column in range(columns):
+        for row in range(count):
+            square(via, x0 + column * pitch_x, y0 + row * pitch_y, size)
+    return columns * count
+
+
 def pcell(name, params):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
@@ -180,6 +203,14 @@ def activ_box(cell, trans):
     for shape in shapes_of(cell, trans, "activ"):
         box += shape
     return box
+
+
+# LEF pin shapes: (net, metal, box), each on metal of its own net
+port_shapes = []
+
+
+def port(net, metal, box):
+    port_shapes.append((net, metal, box))
 
 
 # Channel nets collect pins: (x, y, metal) where a Metal2 or Metal4 drop starts
@@ -300,7 +331,7 @@ row_x1 = x
 # well: one NWell over the PMOS row and its ties under the vdd1 rail
 rect("nwell", row_x0 - 0.5, rows["pmos_top"] - pmos_height - 0.8, row_x1, vdd1_top + 0.24)
 place("ntap1", {"w": f"{row_x1 - row_x0 - 0.5:.2f}u", "l": "1u"}, row_x0, rows["vdd1_bottom"])
-rect(1, row_x0 - 0.5, rows["vdd1_bottom"], row_x1, vdd1_top)
+port("vdd1", 1, rect(1, row_x0 - 0.5, rows["vdd1_bottom"], row_x1, vdd1_top))
 label(1, "vdd1", row_x0, rows["vdd1_bottom"] + 0.5)
 
 # ---------------------------------------------------------------- divider
@@ -344,8 +375,9 @@ stack(row_x0 - 0.9, inp_y, 4, 5)
 pin("inp", row_x0 - 0.9, inp_y, 4)
 
 # ---------------------------------------------------------------- switch
-# Two mirrored halves in one row. The gate strap runs under both on Metal1 and is fed
-# at both ends, the drain bar runs over both, and ptap bars ring them.
+# Two mirrored halves in one row, ringed by ptap bars. The sources drop into a Metal1 plate
+# on the vss rail, the drains rise into a plate stacked up to TopMetal1, and a poly bar
+# under both halves carries the gate to contacts at its two ends.
 sw_y = 3.0
 # XCDC, with XC3 and XCT over it, starts 2.5 um right of the ring's right tie, and it must
 # stand 2.5 um clear of XCDEC1, which sits right of the divider. The ring (4.98 um and two
@@ -362,43 +394,53 @@ half_b = box_a.right + 1.0 + box_a.width()
 cell_b, trans_b = place("nmos", {"w": "16u", "l": "0.13u", "ng": "8"}, half_b, sw_y, mirror=True)
 box_b = activ_box(cell_b, trans_b)
 ring_right = box_b.right + 1.6
-ring_top = sw_y + 3.6
 
 stripes = shapes_of(cell, trans, 1) + shapes_of(cell_b, trans_b, 1)
 sources = [s for k, s in enumerate(stripes) if k % 9 % 2 == 0]
 drains = [s for k, s in enumerate(stripes) if k % 9 % 2 == 1]
-fingers = shapes_of(cell, trans, "poly") + shapes_of(cell_b, trans_b, "poly")
 
-# gate strap: poly bar under each half, a contact a finger, Metal1 over all
+# gate: one poly bar under both halves, two contacts at each end, Metal4 between the ends.
+# The bar is about 200 ohm end to end (salicided poly at 7 ohm a square, as Rsil in 2.7 of
+# the specification below), so the middle fingers see about 50 ohm that the
+# capacitance-only extraction leaves out, a picosecond or two with the gate's capacitance.
 strap_y = sw_y - 0.4
-for box, group in ((box_a, fingers[:8]), (box_b, fingers[8:])):
-    rect("poly", group[0].center().x - 0.15, strap_y - 0.15, group[-1].center().x + 0.15, sw_y - 0.18)
-    for finger in group:
-        square("cont", finger.center().x, strap_y, 0.16)
 feed_left, feed_right = box_a.left - 0.8, box_b.right + 0.8
-rect(1, feed_left - PAD / 2, strap_y - 0.15, feed_right + PAD / 2, strap_y + 0.15)
-label(1, "gate", feed_left, strap_y)
+rect("poly", feed_left - 0.32, strap_y - 0.15, feed_right + 0.32, sw_y - 0.18)
 for feed in (feed_left, feed_right):
+    for offset in (-0.17, 0.17):
+        square("cont", feed + offset, strap_y, 0.16)
+    rect(1, feed - 0.3, strap_y - 0.15, feed + 0.3, strap_y + 0.15)
     stack(feed, strap_y, 1, 4)
+label(1, "gate", feed_left, strap_y)
 wire(4, feed_left, strap_y, feed_right, strap_y)
 pin("gate", feed_left, strap_y, 4)
 
-# sources to the ring on Metal2
-source_y = sw_y + 0.4
+# Source strap, by the SG13G2 Process Specification (Rev. 1.2, 2.13), with Metal1 at
+# 110 mohm a square: ten stripe ends of 0.22 by 0.16 um (1.4 squares each) 0.015 ohm, and
+# the plate, 1.8 um down over 9.6 um, 0.020 ohm. That is 0.04 ohm to the vss rail under the
+# switch, which is the vss pin, with no via.
+source_top = sw_y - 0.22
 for stripe in sources:
-    stack(stripe.center().x, source_y, 1, 2)
-wire(2, ring_left + 0.39, source_y, ring_right + 0.39, source_y, 0.4)
-for bar_x in (ring_left + 0.39, ring_right + 0.39):
-    stack(bar_x, source_y, 1, 2)
+    rect(1, stripe.left, source_top, stripe.right, sw_y)
+rect(1, sources[0].left, rows["vss_top"] - 0.5, sources[-1].right, source_top)
 
-# drain bar and its stacks to the TopMetal1 strap
-drain_y = sw_y + 2.55
+# Drain strap, by the same specification (2.13 and 2.14): eight stripe ends of 0.22 by
+# 0.16 um 0.019 ohm, the Metal1 plate about 0.023 ohm, each of Via1 to Via4 as 364 vias of
+# 9 ohm 0.025 ohm (0.099 ohm for the four), and 84 TopVia1s of 2.2 ohm 0.026 ohm. That is
+# 0.17 ohm to the TopMetal1 plate, which is the drain pin. Metal2 to Metal5 are the same
+# plate, so their own resistance is left out.
+drain_bottom = sw_y + 2.0 + 0.22
+drain_plate = db.DBox(box_a.left - 0.4, drain_bottom, box_b.right + 0.4, drain_bottom + 6.53)
 for stripe in drains:
-    rect(1, stripe.left, sw_y + 1.9, stripe.right, drain_y)
-rect(1, drains[0].left, drain_y - 0.25, drains[-1].right, drain_y + 0.25)
-for box in (box_a, box_b):
-    for share in (0.2, 0.5, 0.8):
-        stack(snap(box.left + share * box.width()), drain_y, 1, 6)
+    rect(1, stripe.left, sw_y + 1.9, stripe.right, drain_bottom)
+for metal in range(1, 6):
+    rect(metal, drain_plate.left, drain_plate.bottom, drain_plate.right, drain_plate.top)
+for metal in range(1, 5):
+    vias = cut_array(VIAS[metal], drain_plate, 0.19, 0.41, 0.48, 0.05)
+top_vias = cut_array(VIAS[5], drain_plate, 0.42, 0.84, 0.84, 0.42)
+if vias < 364 or top_vias < 84:
+    raise SystemExit(f"the drain plate holds {vias} vias and {top_vias} TopVia1s, fewer than its estimate")
+ring_top = drain_plate.top + 1.0
 
 # substrate ring: the vss rail below, ptap bars left, right and above
 for bar_x in (ring_left, ring_right):
@@ -407,11 +449,13 @@ for bar_x in (ring_left, ring_right):
 place("ptap1", {"w": f"{ring_right - ring_left + 0.78:.2f}u", "l": "0.78u"}, ring_left, ring_top)
 rect(1, ring_left, ring_top + 0.1, ring_right + 0.78, ring_top + 0.68)
 
-# vss rail with its ties, under the whole row and the switch
+# vss rail with its ties, under the whole row and the switch. The pin is the stretch under
+# the switch, which returns nearly all of the core's current.
 rail_right = ring_right + 0.78
 place("ptap1", {"w": f"{rail_right - row_x0 + 0.5:.2f}u", "l": "0.78u"}, row_x0 - 0.5, 0.11)
 rect(1, row_x0 - 0.5, 0, rail_right, rows["vss_top"])
-label(1, "vss", row_x0, 0.5)
+port("vss", 1, db.DBox(ring_left, 0, rail_right, rows["vss_top"]))
+label(1, "vss", drain_plate.center().x, 0.5)
 
 # ---------------------------------------------------------------- channel
 spans = {}
@@ -429,11 +473,16 @@ for net, (track, (left, right)) in spans.items():
 for net in ("data", "en", "rx_out", "drv_in"):
     left, _ = spans[net][1]
     label(3, net, left, track0 + TRACKS[net] * TRACK_PITCH)
+for net in ("data", "en"):
+    left, right = spans[net][1]
+    track_y = track0 + TRACKS[net] * TRACK_PITCH
+    half = TRACK_WIDTH / 2
+    port(net, 3, db.DBox(*(snap(v) for v in (left - half, track_y - half, right + half, track_y + half))))
 
 # ---------------------------------------------------------------- drain and trap, right of the switch
 cdc_plate, cdc_top = cap("XCDC", rail_right + 2.5, 0)
-rect(6, drains[0].left - 0.5, drain_y - 0.82, cdc_top.left + 1.0, drain_y + 0.82)
-label(6, "drain", box_a.center().x, drain_y)
+port("drain", 6, rect(6, drain_plate.left, drain_plate.bottom, cdc_top.left + 1.0, drain_plate.top))
+label(6, "drain", drain_plate.center().x, drain_plate.center().y)
 strip_top = max(cin_plate.top, cdc_plate.top, vdd1_top + 2.0)
 row_a = strip_top + 3.0
 
@@ -446,7 +495,7 @@ if trap_y + 0.4 + 0.3 > c3_plate.bottom:
     raise SystemExit("the trap via runs into XC3's plate")
 rect(5, trap_x - 1.0, cdc_plate.top - 0.5, trap_x + 1.0, trap_y + 0.4)
 stack(trap_x, trap_y, 5, 6)
-rect(6, trap_x - 0.82, trap_y - 0.82, trap_x + 0.82, c3_top.bottom + 1.0)
+port("trap", 6, rect(6, trap_x - 0.82, trap_y - 0.82, trap_x + 0.82, c3_top.bottom + 1.0))
 rect(6, c3_top.left + 2.0, c3_top.top - 1.0, c3_top.left + 5.0, ct_top.bottom + 1.0)
 label(6, "trap", trap_x, trap_y)
 
@@ -476,6 +525,7 @@ row_b = max(dec1_plate.top, res_top, ct_plate.top) + 2.0
 pad_plate, pad_top = cap("XCPAD", 0, row_b)
 dec2_plate, dec2_top = cap("XCDEC2", pad_plate.right + 2.0, row_b)
 label(6, "carrier", pad_top.center().x, pad_top.center().y)
+port("carrier", 6, pad_top)
 
 # carrier: TopMetal1 strap up the left edge from XCIN, clear of the divider
 rect(6, cin_top.left, cin_top.top - 1.0, cin_top.left + 4.0, pad_top.bottom + 1.0)
@@ -490,12 +540,13 @@ rect(6, shared[0], dec1_top.top - 1.0, shared[1], dec2_top.bottom + 1.0)
 # XCPAD's bottom plate is the carrier's own ground and touches nothing else. It returns
 # about 3 mA of carrier through a bond of its own, which on vss would reach out through XC1.
 label(5, "vss_carrier", pad_plate.left + 1.0, pad_plate.center().y)
+port("vss_carrier", 5, pad_plate)
 
 # third-harmonic short, stacked at the right end of row B
 h3a_plate, h3a_top = cap("XCH3A", dec2_plate.right + 2.0, row_b)
 h3b_plate, h3b_top = cap("XCH3B", h3a_plate.left, h3a_plate.top + 2.0)
 h3_x = h3a_plate.center().x
-rect(5, h3_x - 2.5, h3a_plate.top - 0.5, h3_x + 2.5, h3b_plate.bottom + 0.5)
+port("h3", 5, rect(5, h3_x - 2.5, h3a_plate.top - 0.5, h3_x + 2.5, h3b_plate.bottom + 0.5))
 label(5, "h3", h3_x, h3a_plate.top + 1.0)
 
 # ---------------------------------------------------------------- output network, row C
@@ -505,7 +556,7 @@ c1_plate, c1_top = cap("XC1", 0, row_c)
 c2a_plate, c2a_top = cap("XC2A", c1_plate.right + 2.0, row_c)
 c2b_plate, c2b_top = cap("XC2B", c2a_plate.right + 2.0, row_c)
 h2_y = c2a_plate.center().y
-rect(5, c2a_plate.right - 0.5, h2_y - 2.5, c2b_plate.left + 0.5, h2_y + 2.5)
+port("h2", 5, rect(5, c2a_plate.right - 0.5, h2_y - 2.5, c2b_plate.left + 0.5, h2_y + 2.5))
 label(5, "h2", c2a_plate.right + 1.0, h2_y)
 
 # XC1's vss plate to XCDEC2's, on Metal5 under the out bus and clear of XCPAD
@@ -513,13 +564,16 @@ link_y = bus_y - 0.5
 if link_y - 1.0 < pad_plate.top + 1.0:
     raise SystemExit("XC1's vss link runs into XCPAD's plate")
 link_x = dec2_plate.left + 2.0
-rect(5, c1_plate.left + 2.0, link_y - 1.0, c1_plate.left + 7.0, c1_plate.bottom + 0.5)
+strap_right = c1_plate.left + 7.0
+if strap_right + 2.0 > c2a_plate.left:
+    raise SystemExit("XC1's vss strap runs past its plate into XC2A's")
+rect(5, c1_plate.left + 2.0, link_y - 1.0, strap_right, c1_plate.bottom + 0.5)
 rect(5, c1_plate.left + 2.0, link_y - 1.0, link_x + 5.0, link_y + 1.0)
 rect(5, link_x, dec2_plate.top - 0.5, link_x + 5.0, link_y + 1.0)
 
 # out: TopMetal1 bus between rows B and C, and a strap down the right edge to XC3
 out_x = max(h3a_top.right, h3b_top.right, c2b_plate.right) + TOP_SPACE + 0.82
-rect(6, 0.78, bus_y - 1.5, out_x + 0.82, bus_y + 1.5)
+port("out", 6, rect(6, 0.78, bus_y - 1.5, out_x + 0.82, bus_y + 1.5))
 label(6, "out", out_x - 10.0, bus_y)
 for plate_top in (c1_top, c2a_top, c2b_top):
     rect(6, plate_top.left + 2.0, bus_y, plate_top.right - 2.0, plate_top.bottom + 1.0)
@@ -531,4 +585,49 @@ rect(6, out_x - 0.82, out_y - 0.82, out_x + 0.82, bus_y)
 h3a_y = h3a_plate.center().y
 rect(6, h3a_top.right - 1.0, h3a_y - 2.0, out_x, h3a_y + 2.0)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/stadua_core.gds")
+# ---------------------------------------------------------------- abstract
+def write_lef(path):
+    """LEF of the core: its outline, a pin on each port's own metal, all other metal as OBS."""
+    outline = top.dbbox()
+    if outline.left != 0 or outline.bottom != 0:
+        raise SystemExit(f"the core's lower left corner is at {outline.p1}, where the LEF has the origin")
+    shapes = {}
+    for net, metal, box in port_shapes:
+        if net not in PORTS:
+            raise SystemExit(f"{net} has a pin shape but is no port")
+        shapes.setdefault(net, []).append((metal, box))
+    for net in PORTS:
+        if net not in shapes:
+            raise SystemExit(f"port {net} has no pin shape")
+
+    def rects(boxes):
+        return [f"        RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;" for b in boxes]
+
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+             "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
+             "MACRO stadua_core", "  CLASS BLOCK ;", "  FOREIGN stadua_core 0 0 ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {outline.width():.3f} BY {outline.height():.3f} ;", "  SYMMETRY X Y ;"]
+    for net, (direction, use) in PORTS.items():
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for metal, box in shapes[net]:
+            lines += [f"      LAYER {LEF_LAYERS[metal]} ;"] + rects([box])
+        lines += ["    END", f"  END {net}"]
+
+    # every other piece of metal, pins cut out, as rectangles
+    lines.append("  OBS")
+    for metal, name in LEF_LAYERS.items():
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[metal])))
+        for net, boxes in shapes.items():
+            drawn -= db.Region([box.to_itype(layout.dbu) for level, box in boxes if level == metal])
+        pieces = drawn.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+        if not pieces.is_empty():
+            lines.append(f"    LAYER {name} ;")
+            lines += rects(sorted(piece.bbox().to_dtype(layout.dbu) for piece in pieces.each()))
+    lines += ["  END", "END stadua_core", "", "END LIBRARY", ""]
+    with open(path, "w") as lef:
+        lef.write("\n".join(lines))
+
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/stadua_core.gds"
+layout.write(gds)
+write_lef(os.path.splitext(gds)[0] + ".lef")
