@@ -1,4 +1,4 @@
-* pad: bond pad with the kit's ESD pair and its bond wire; bond: the wire alone
+* pad: bond pad with the kit's ESD pair and its bond wire; supply_pad and bond for the rest
 
 * 1 mm of 25 um gold wire: about 1 nH, the usual 1 nH/mm for a wire at normal loop height.
 * Its resistance at 315 MHz is 0.07 ohm, from gold's 2.2e-8 ohm m over a skin depth of
@@ -8,10 +8,22 @@ LBOND die mid {l}
 RBOND mid board {r}
 .ends bond
 
-* about 33 fF to vss and 30 fF to vdd1 from the diodes, and 50 fF of pad metal
+* 50 fF of pad metal to the substrate, which reaches the pad ring's ties through about
+* 1 kohm: rho/4r is 2.8 kohm for a disc of the pad's area into 50 ohm cm (Process
+* Specification, 2.13), and ties at the pad's edge take about two thirds off. Without that
+* resistance the wire and the metal ring near 22 GHz, and the 1-0-1 pattern ran six times
+* slower.
+.subckt supply_pad die board vss
+XMETAL die substrate cparasitic c=50f
+RSUBSTRATE substrate vss 1k
+XWIRE die board bond
+.ends supply_pad
+
+* about 33 fF to vss and 30 fF to vdd1 from the diodes, each behind 200 to 290 ohm
 .subckt pad die board vdd1 vss
 XESDN vdd1 die vss diodevss_2kv
 XESDP vdd1 die vss diodevdd_2kv
-XMETAL die vss cparasitic c=50f
+XMETAL die substrate cparasitic c=50f
+RSUBSTRATE substrate vss 1k
 XWIRE die board bond
 .ends pad

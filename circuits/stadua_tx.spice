@@ -26,8 +26,7 @@ XLH3 h3_board vss coil l=21.5n
 XL4 tank_board out coil l=51n
 
 * supply and ground pads
-XBVDD1 vdd1_die vdd1 bond
-XPVDD1 vdd1_die vss_die cparasitic c=50f
+XPVDD1 vdd1_die vdd1 vss_die supply_pad
 XBVSS vss_die vss bond
 * The carrier's ground takes XCPAD's return current (about 3 mA) to the board on a wire of
 * its own. Its only path on the die is XCPAD, so it has the ESD pair of a signal pad.
