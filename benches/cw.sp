@@ -21,7 +21,9 @@ Ren en_src en 50
 XTX vdd1 vdd2 0 carrier data en out stadua_tx
 Rload out 0 50
 
+* the carrier pad and its ESD diode to vss are read by meas/pad.tcl
 .save v(out) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2) v(xtx.xcore.gate) v(xtx.drain)
++ v(xtx.carrier_pad) @d.xtx.xpcar.xesdn.diodevss_2kv[id] @d.xtx.xpcar.xesdn.diodevss_2kv[capcur]
 .control
 set filetype=ascii
 tran 20p 700n 400n 20p

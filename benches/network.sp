@@ -21,6 +21,10 @@ Ren en_src en 50
 XTX vdd1 vdd2 0 carrier data en out stadua_tx
 Rload out 0 50
 
+* With en low the receiver's divider floats, and at slow_cold with the carrier ground's ESD
+* pair the operating point fails without a path from every node to ground.
+.option rshunt=1e12
+
 * The test current is tied to the drain by its flattened name (xtx.drain), which ngspice
 * merges with the net inside stadua_tx. The series source reads the current actually delivered.
 Idrain 0 inject dc 0 ac 1

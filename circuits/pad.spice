@@ -1,14 +1,15 @@
 * pad: bond pad with the kit's ESD pair and its bond wire; bond: the wire alone
 
 * 1 mm of 25 um gold wire: about 1 nH, the usual 1 nH/mm for a wire at normal loop height.
-* Its resistance at 315 MHz is 0.07 ohm, from gold's 2.2e-8 ohm m over a skin depth of
-* 4.2 um. Mutual inductance between wires is not modelled.
+* Its resistance at 315 MHz is 0.07 ohm, from gold's 2.4e-8 ohm m over a skin depth of
+* 4.4 um. Mutual inductance between wires is not modelled.
 .subckt bond die board l=1n r=0.07
 LBOND die mid {l}
 RBOND mid board {r}
 .ends bond
 
-* about 33 fF to vss and 30 fF to vdd1 from the diodes, and 50 fF of pad metal
+* The diodes come from the kit's ESD library, which signoff's header loads with the corner.
+* At zero bias they hold 33 fF to vss and 30 fF to vdd1, and the pad metal 50 fF.
 .subckt pad die board vdd1 vss
 XESDN vdd1 die vss diodevss_2kv
 XESDP vdd1 die vss diodevdd_2kv

@@ -3,32 +3,43 @@
 .subckt stadua_tx vdd1 vdd2 vss carrier data en out
 
 * Nets inside the package keep the core's names (drain, trap, tank, h2, h3, carrier_pad),
-* so benches probe the die. Their board sides end in _board.
+* so benches probe the die. Their board sides end in _board. vss is board ground.
 XCORE vdd1_die vss_die carrier_pad data_die en_die drain trap tank h2 h3 vss_carrier stadua_core
 
 * carrier step-up
-* 88 nH in series with about 2.6 pF at the pad (XCPAD in the core, the pad and C_in) gives a
-* loaded Q of about 2.8. Tuned near 330 MHz, a little above the carrier, because there the 10%
-* capacitor corner moves the gain least.
-XLIN carrier carrier_board coil l=88n
+* 86 nH and the carrier's two bonds (88 nH in all) with about 2.8 pF at the pad peak at
+* 320 MHz at typical with a loaded Q of 2.75, a little above the carrier, where the
+* capacitor corner moves the gain least. The pad then swings 0.59 V at typical.
+XLIN carrier carrier_board coil l=86n
 
 * off-chip coils
-* L_ch also resonates about 0.1 pF of switch, strap and pad on the drain. At 300 nH the drain
-* is 21 to 28 degrees inductive at f0 at the five corners (network bench), so it has swung low
-* before the switch turns on.
-XLCH drain_board vdd2 coil l=300n
-XL3 trap_board tank_board coil l=53n
-XL1 tank_board vss coil l=59n
-XL2 h2_board vss coil l=20n
-XLH3 h3_board vss coil l=21.5n
+* L_ch also resonates about 0.16 pF on the drain: the switch, its strap, the pad metal and
+* the ESD pair (about 55 fF at the drain's bias). At 275 nH the drain is 25 to 31 degrees
+* inductive at f0 at the five corners (network bench), so it has swung low before the switch
+* turns on.
+XLCH drain_board vdd2 coil l=275n
+* With the trap's and the tank's bonds in series, 49 nH across C_3 blocks the path from the
+* drain to out at 1.31 GHz at typical, which holds H4 off the load at both capacitor corners.
+XL3 trap_board tank_board coil l=47n
+XL1 tank_board vss coil l=56n
+* With each short's bond and pad, 17.5 and 18 nH put the notches at 630 MHz (at the load)
+* and 945 MHz (at the out pad) at typical.
+XL2 h2_board vss coil l=17.5n
+XLH3 h3_board vss coil l=18n
 
 * low-pass section from the core's out pad (tank) to the 50 ohm port
-XL4 tank_board out coil l=51n
+XL4 tank_board out coil l=49n
 
 * supply and ground pads
 XBVDD1 vdd1_die vdd1 bond
 XPVDD1 vdd1_die vss_die cparasitic c=50f
-XBVSS vss_die vss bond
+* Four ground bonds. With one, the 6 pF of VDD1 decoupling and the vdd1 and vss bonds
+* resonate between 4.5f0 and 5f0, where the switch's current rings vss (H5 -27.5 dBc at
+* fast_hot_low_cap). Two or three leave H4 or H5 at -34 to -39 dBc at fast_hot.
+XBVSS1 vss_die vss bond
+XBVSS2 vss_die vss bond
+XBVSS3 vss_die vss bond
+XBVSS4 vss_die vss bond
 * The carrier's ground takes XCPAD's return current (about 3 mA) to the board on a wire of
 * its own. Its only path on the die is XCPAD, so it has the ESD pair of a signal pad.
 XPCARGND vss_carrier vss vdd1_die vss_die pad

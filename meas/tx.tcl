@@ -111,8 +111,14 @@ proc tx::measure {path vdd vdd2} {
     if {$on_mean <= 0} {
         efficiency::fail "VDD2 carries no current in the one bits"
     }
+    efficiency::supply_power $run vdd2 $vdd2 [lindex $windows 0]
     set window [lindex $windows 1]
-    efficiency::supply_power $run vdd2 $vdd2 $window
+    efficiency::check_voltage $run vdd2 $vdd2 $window
+
+    # In the packaged stage the carrier rings the die's ground, and VDD2 carries about
+    # 0.6 uA of it in the zero bit. The mean left over is a few pA of either sign at the cold
+    # corners, below the solver's accuracy, so the off current is taken by its size.
+    set off [expr {abs($off)}]
     dict set figures idd2_on_ua [expr {1e6 * $on_mean}]
     dict set figures idd2_off_ua [expr {1e6 * $off}]
     dict set figures idd2_off_pct [expr {100.0 * $off / $on_mean}]

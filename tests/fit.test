@@ -116,7 +116,7 @@ test fit-12 {deck for a point: its supplies, carrier, data and enable} -body {
     set deck [point_deck {test 0.768 0.275 -8}]
     list [lsearch -inline -all $deck V*] [lsearch -inline -all $deck {.include *}] \
         [lsearch -inline -all $deck {.save *}] [lsearch -inline -all $deck {tran *}] [lsearch -inline -all $deck {write *}]
-} -result {{{Vvdd1 vdd1 0 0.768} {Vvdd2 vdd2 0 0.275} {Vcarrier carrier_src 0 sin(0 0.251785 315e6)} {Vdata data_src 0 pwl(0 0.768 6e-07 0.768 6.05e-07 0)} {Ven en_src 0 0.768}} {{.include /corner/header.spice} {.include /corner/cells.spice} {.include /project/circuits/coil.spice} {.include /project/circuits/stadua_tx.spice}} {{.save v(out) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)}} {{tran 20p 7.7e-07 400n 20p}} {{write fit_test.raw}}}
+} -result {{{Vvdd1 vdd1 0 0.768} {Vvdd2 vdd2 0 0.275} {Vcarrier carrier_src 0 sin(0 0.251785 315e6)} {Vdata data_src 0 pwl(0 0.768 6e-07 0.768 6.05e-07 0)} {Ven en_src 0 0.768}} {{.include /corner/header.spice} {.include /corner/cells.spice} {.include /project/circuits/coil.spice} {.include /project/circuits/pad.spice} {.include /project/circuits/stadua_tx.spice}} {{.save v(out) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)}} {{tran 20p 7.7e-07 400n 20p}} {{write fit_test.raw}}}
 
 test fit-13 {every other line of the cw bench kept as it is} -body {
     set deck [point_deck {test 0.768 0.275 -8}]
@@ -220,6 +220,7 @@ proc fit_project {{tx {}}} {
     file copy [file join $root benches cw.sp] [file join $folder benches cw.sp]
     write_text [file join $folder circuits stadua_tx.spice] $tx
     write_text [file join $folder circuits coil.spice] [case_text blocks_coil.spice]
+    write_text [file join $folder circuits pad.spice] [case_text blocks_pad.spice]
     write_text [file join $folder cells.spice] [case_text fit_core.spice]
     write_text [file join $folder header.spice] [case_text blocks_header.spice]
     return $folder
@@ -269,7 +270,7 @@ test fit-30 {card written where the model bench reads it} -body {
 } -result {{.model stadua_fit stadua_tx} 1}
 
 test fit-31 {a run that ngspice cannot finish} -body {
-    run_fit [fit_project [string map {"XCORE vdd1 vss stadua_core" "XCORE vdd1 vss stadua_missing"} [case_text fit_tx.spice]]]
+    run_fit [fit_project [string map {"XCORE vdd1_die vss_die stadua_core" "XCORE vdd1_die vss_die stadua_missing"} [case_text fit_tx.spice]]]
 } -returnCodes error -match glob -result {ngspice *fit_centre*}
 
 file delete -force $scratch

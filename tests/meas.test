@@ -90,6 +90,10 @@ test tx-1 {1-0-1 with the weaker one last} -body {
     tx::measure [run_deck pattern] 0.8 0.25
 } -match near -result {bits_ok 3 0 on_off_db 59.0 0.05 weakest_one_dbm -21.0 0.02 idd2_off_pct 0.1 0.001}
 
+test tx-1b {VDD2 current flowing back in the zero bit counts by its size} -body {
+    tx::measure [run_deck pattern {{100u : 0.1u} {100u : -0.1u}}] 0.8 0.25
+} -match near -result {bits_ok 3 0 idd2_off_ua 0.1 0.001 idd2_off_pct 0.1 0.001}
+
 test tx-2 {1-0-1 with the weaker one first} -body {
     tx::measure [run_deck pattern {{first=31.6228e-3 third=28.1838e-3} {first=28.1838e-3 third=31.6228e-3}}] 0.8 0.25
 } -match near -result {bits_ok 3 0 on_off_db 59.0 0.05 weakest_one_dbm -21.0 0.02}

@@ -1,9 +1,10 @@
-# Tests of the startup, nocarrier, network, rx_loop and blocks measurements
+# Tests of the startup, nocarrier, network, rx_loop, blocks and carrier pad measurements
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $root meas startup.tcl]
 source [file join $root meas nocarrier.tcl]
 source [file join $root meas network.tcl]
 source [file join $root benches blocks.tcl]
+source [file join $root meas pad.tcl]
 
 source [file join $root benches rx_loop.tcl]
 
@@ -392,6 +393,7 @@ proc blocks_root {{cells blocks_cells.spice}} {
     write_text [file join $folder circuits stadua_core.spice] [case_text blocks_core.spice]
     write_text [file join $folder circuits stadua_tx.spice] [case_text blocks_tx.spice]
     write_text [file join $folder circuits coil.spice] [case_text blocks_coil.spice]
+    write_text [file join $folder circuits pad.spice] [case_text blocks_pad.spice]
     file copy [file join $root benches cw.sp] [file join $folder benches cw.sp]
     write_text [file join $folder cells.spice] [case_text $cells]
     write_text [file join $folder header.spice] [case_text blocks_header.spice]
@@ -417,7 +419,7 @@ proc write_blocks_deck {folder} {
 test blocks-1 {subcircuits read with their ports and bodies} -body {
     set definitions [blocks::subcircuits [case_text blocks_tx.spice]]
     list [dict keys $definitions] [lindex [dict get $definitions stadua_tx] 0] [llength [lindex [dict get $definitions stadua_tx] 1]]
-} -result {stadua_tx {vdd1 vdd2 vss carrier data en out} 3}
+} -result {stadua_tx {vdd1 vdd2 vss carrier data en out} 6}
 
 test blocks-2 {a subcircuit with parameters} -body {
     blocks::subcircuits [string map {"stadua_tx vdd1 vdd2 vss carrier data en out" "stadua_tx vdd1 vdd2 vss carrier data en out m=1"} [case_text blocks_tx.spice]]
@@ -426,7 +428,7 @@ test blocks-2 {a subcircuit with parameters} -body {
 test blocks-3 {expand names inner nets after the path and keeps ports and ground} -body {
     set definitions [blocks::subcircuits [case_text blocks_core.spice]\n[case_text blocks_tx.spice]]
     lmap line [blocks::expand $definitions {XTX vdd1 vdd2 0 carrier data en out stadua_tx}] {join $line}
-} -result {{xtx_xcore_xrx vdd1 0 carrier en xtx_xcore_rx_out stadua_rx} {xtx_xcore_xook vdd1 0 xtx_xcore_rx_out data en xtx_xcore_drv_in stadua_ook} {xtx_xcore_xdrv vdd1 0 xtx_xcore_drv_in xtx_xcore_gate stadua_driver} {xtx_xcore_xsw xtx_xcore_gate xtx_drain 0 stadua_switch} {xtx_xcore_xcdec vdd1 0 cap c=6p} {xtx_xcore_xwgate xtx_xcore_gate 0 cap c=15f} {xtx_xcore_xpath carrier out 0 path} {xtx_xlch xtx_drain vdd2 coil l=190n} {xtx_xpvdd1 vdd1 0 cap c=50f}}
+} -result {{xtx_xcore_xrx xtx_vdd1_die xtx_vss_die carrier en xtx_xcore_rx_out stadua_rx} {xtx_xcore_xook xtx_vdd1_die xtx_vss_die xtx_xcore_rx_out data en xtx_xcore_drv_in stadua_ook} {xtx_xcore_xdrv xtx_vdd1_die xtx_vss_die xtx_xcore_drv_in xtx_xcore_gate stadua_driver} {xtx_xcore_xsw xtx_xcore_gate xtx_drain xtx_vss_die stadua_switch} {xtx_xcore_xcdec xtx_vdd1_die xtx_vss_die cap c=6p} {xtx_xcore_xwgate xtx_xcore_gate xtx_vss_die cap c=15f} {xtx_xcore_xpath carrier out xtx_vss_die path} {xtx_xbvdd1 xtx_vdd1_die vdd1 bond} {xtx_xbvss xtx_vss_die 0 bond} {xtx_xpdrain xtx_drain xtx_drain_board xtx_vdd1_die xtx_vss_die pad} {xtx_xlch xtx_drain_board vdd2 coil l=190n} {xtx_xpvdd1 xtx_vdd1_die xtx_vss_die cap c=50f}}
 
 test blocks-4 {an instance with a net too few} -body {
     set definitions [blocks::subcircuits [case_text blocks_core.spice]\n[case_text blocks_tx.spice]]
@@ -451,10 +453,10 @@ test blocks-6 {each block on its own supply, every other line of the cw bench ke
     list $kept \
         [lsearch -inline -all $deck {xtx_xcore_x[rod]* *}] \
         [lsearch -inline -all $deck {Vvdd1_*}] \
-        [lsearch -inline -all $deck {*vdd1 0 cap*}] \
+        [lsearch -inline -all $deck {*xtx_vdd1_die xtx_vss_die cap*}] \
         [llength [lsearch -all $deck {.include *}]] \
         [lsearch -inline -all $deck {write *}]
-} -result {{} {{xtx_xcore_xrx vdd1_rx 0 carrier en xtx_xcore_rx_out stadua_rx} {xtx_xcore_xook vdd1_ook 0 xtx_xcore_rx_out data en xtx_xcore_drv_in stadua_ook} {xtx_xcore_xdrv vdd1_driver 0 xtx_xcore_drv_in xtx_xcore_gate stadua_driver}} {{Vvdd1_rx vdd1_rx 0 {vdd}} {Vvdd1_ook vdd1_ook 0 {vdd}} {Vvdd1_driver vdd1_driver 0 {vdd}}} {{xtx_xcore_xcdec vdd1 0 cap c=6p} {xtx_xpvdd1 vdd1 0 cap c=50f}} 3 {{write blocks.raw}}}
+} -result {{} {{xtx_xcore_xrx vdd1_rx xtx_vss_die carrier en xtx_xcore_rx_out stadua_rx} {xtx_xcore_xook vdd1_ook xtx_vss_die xtx_xcore_rx_out data en xtx_xcore_drv_in stadua_ook} {xtx_xcore_xdrv vdd1_driver xtx_vss_die xtx_xcore_drv_in xtx_xcore_gate stadua_driver}} {{Vvdd1_rx vdd1_rx 0 {vdd}} {Vvdd1_ook vdd1_ook 0 {vdd}} {Vvdd1_driver vdd1_driver 0 {vdd}}} {{xtx_xcore_xcdec xtx_vdd1_die xtx_vss_die cap c=6p} {xtx_xpvdd1 xtx_vdd1_die xtx_vss_die cap c=50f}} 4 {{write blocks.raw}}}
 
 test blocks-7 {per-block VDD1 power from the simulated split deck} -body {
     set folder [blocks_root]
@@ -474,6 +476,36 @@ test blocks-8 {a block cell without a vdd1 port} -body {
     write_text [file join $folder cells.spice] $cells
     write_blocks_deck $folder
 } -returnCodes error -match glob -result {stadua_ook in * has no vdd1 port}
+
+# carrier pad and its ESD diode to vss
+test pad-1 {pad one diode drop below vss and above vdd1, diode peak at the drive's amplitude} -body {
+    pad::measure [run_deck pad_esd]
+} -match near -result {pad_min_mv -512.3 2 pad_max_mv 1431.4 3 esd_peak_ua 4.0 0.02}
+
+test pad-2 {diodes' saturation currents swapped, so the pad swings further below vss than above vdd1} -body {
+    pad::measure [run_deck pad_esd {{is=1e-14} {is=1e-16} {is=1e-16} {is=1e-14}}]
+} -match near -result {pad_min_mv -631.4 3 pad_max_mv 1312.3 2 esd_peak_ua 4.0 0.02}
+
+test pad-3 {twice the drive} -body {
+    pad::measure [run_deck pad_esd {amplitude=4u amplitude=8u}]
+} -match near -result {pad_min_mv -530.2 2 esd_peak_ua 8.0 0.04}
+
+test pad-4 {a run without the diode's current} -body {
+    pad::measure [run_deck pad_esd {{ @d.xtx.xpcar.xesdn.diodevss_2kv[id]} {}}]
+} -returnCodes error -match glob -result {*no vector 'i(@d.xtx.xpcar.xesdn.diodevss_2kv\[id\])'*}
+
+test pad-5 {a diode of 1 pF takes the whole drive as displacement current and conducts none} -body {
+    set figures [pad::measure [run_deck pad_esd {cj=0 cj=1p}]]
+    list [expr {abs([dict get $figures esd_peak_ua]) < 0.01}] [expr {[dict get $figures pad_max_mv] - [dict get $figures pad_min_mv] < 20}]
+} -result {1 1}
+
+test pad-6 {a run without the diode's displacement current} -body {
+    pad::measure [run_deck pad_esd {{ @d.xtx.xpcar.xesdn.diodevss_2kv[capcur]} {}}]
+} -returnCodes error -match glob -result {*no vector '@d.xtx.xpcar.xesdn.diodevss_2kv\[capcur\]'*}
+
+test pad-7 {a run cut short in its values} -body {
+    pad::measure [edited_copy [run_deck pad_esd] half {string range $text 0 [expr {[string length $text] / 2}]}]
+} -returnCodes error -match glob -result {*truncated*}
 
 test netlist-note-1 {the leaf-schematic lines of rx_loop and blocks are no figures} -body {
     list [string first = $rx_loop::netlist_note] [string match "rx_loop runs on the leaf schematics*" $rx_loop::netlist_note] \
