@@ -275,7 +275,7 @@ if {[report::is_main]} {
         set vdd2 [efficiency::corner_voltage SIGNOFF_VDD2]
         cd [efficiency::corner_dir]
 
-        # fit at the corner, with the pattern on the transistors in its lanes
+        # fit at the corner, then the pattern on the transistors
         model::deck pattern_transistors.sp {} transistors
         set fitted [fit::run [pwd] pattern_transistors]
         set card [dict get $fitted card]

@@ -43,8 +43,9 @@ namespace eval fit {
     variable quantities {a_on idd1_on idd2_on idd1_off idd2_off}
     variable axes {dvdd1 dvdd2 dpin}
 
-    # The seven runs are independent, so they run this many at a time.
-    variable lanes 3
+    # The runs are independent, but signoff counts a command bench as one core, so they run
+    # one after another to keep the machine at no more ngspice processes than cores.
+    variable lanes 1
 
     variable card_file stadua_fit.mod
     variable model_name stadua_fit
@@ -465,7 +466,7 @@ proc fit::print_tables {points measured solution} {
         [expr {1e9 * [tcl::mathfunc::min {*}$taus]}] [expr {1e9 * [tcl::mathfunc::max {*}$taus]}]]
 }
 
-# Runs the star in the folder, one run after another, and writes the model card there.
+# Runs the star in the folder and writes the model card there.
 # Returns the parameters, the card's path and the figures to print.
 # The whole fit in a folder. Decks of the caller's, already written there, can be named in
 # also to share the fit's lanes; their raw files come back under the key also.

@@ -10,3 +10,8 @@ Those eight transistor runs do not depend on each other, so the bench now runs t
 time (spice::run_all, the pattern first because it is the longest). A corner takes about 220 s,
 and the clean-clone CI of commit 9603458 took 1065 s. A larger maximum step was tried first on one
 fit deck and saved only 15%, because the switching edges and not the step limit set the step count.
+
+Three runs at a time inside one command bench broke the rule of no more ngspice processes than
+cores: signoff counts a command bench as one core, and it starts the bench's three corners side
+by side with other benches. The runs are now made one after another (fit::lanes is 1), and the
+package's pad model was made cheaper to simulate (pad-metal-timestep.rst) to win the time back.
