@@ -7,7 +7,7 @@ GDS := build/layout/stadua_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := cw cw_weak tx startup nocarrier rx_loop network blocks model
 
-.PHONY: all sim layout model picture test crossings steps plots clean
+.PHONY: all sim layout model picture test crossings steps margin plots clean
 
 all: sim
 
@@ -53,7 +53,8 @@ test: layout model
 	exit $$status
 
 # crossings outside the locked corners, recorded under runs/crossings
-CROSSINGS := fast_hot_low_supply slow_hot typical_cold_high_cap fast_cold slow_cold_low_res fast_hot_high_res fast_hot_low_cap_high_vdd2
+CROSSINGS := fast_hot_low_supply slow_hot typical_cold_high_cap fast_cold slow_cold_low_res fast_hot_high_res \
+	fast_hot_low_cap_high_vdd2 sf_cold_low_supply fs_cold_low_supply slow_cold_high_supply
 CROSSING_BENCHES := cw startup network
 
 crossings: layout
@@ -83,6 +84,18 @@ steps: layout model
 	tclsh model/steps.tcl build/signoff/step.model/spec/model/typical 0.8 $(STEP_LEVELS) \
 		> runs/vdd2-steps/model_typical_steps.txt
 	@cat runs/vdd2-steps/model_typical_steps.txt
+
+# carrier margin at the five corners, recorded under runs/carrier-margin; not part of CI.
+# Each search runs one simulation at a time, and two corners run at once.
+MARGIN_CORNERS := typical slow_cold slow_cold_high_cap fast_hot fast_hot_low_cap
+
+margin: layout model
+	@mkdir -p runs/carrier-margin
+	@printf '%s\n' $(MARGIN_CORNERS) | xargs -P 2 -I CORNER sh -c \
+		'tclsh margin/carrier_margin.tcl search CORNER > runs/carrier-margin/CORNER.txt'
+	tclsh margin/carrier_margin.tcl summary $(foreach corner,$(MARGIN_CORNERS),runs/carrier-margin/$(corner).txt) \
+		> runs/carrier-margin/summary.txt
+	@cat runs/carrier-margin/summary.txt
 
 # plots for the datasheet; MODEL_RUN=folder adds the model bench's envelope and spectrum
 plots:

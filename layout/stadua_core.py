@@ -26,21 +26,27 @@ RECEIVER = [
     ("XMHS", "pmos", "6u", "0.13u", 3, "stop", "rx.en_b", "vdd1"),
     ("XMNE", "nmos", "0.15u", "0.13u", 1, "rx.en_b", "en", "vss"),
     ("XMPE", "pmos", "0.3u", "0.13u", 1, "rx.en_b", "en", "vdd1"),
-    ("XMFR", "nmos", "0.3u", "0.13u", 1, "rfoot", "en", "vss"),
-    ("XMHR", "pmos", "0.6u", "0.13u", 1, "rtop", "rx.en_b", "vdd1"),
+    ("XMFR", "nmos", "4.8u", "0.13u", 4, "rfoot", "en", "vss"),
+    ("XMHR", "pmos", "3u", "0.13u", 2, "rtop", "rx.en_b", "vdd1"),
     FEED,
-    # replica and signal units: one size, side by side, one orientation
-    ("XMNR1", "nmos", "0.3u", "0.26u", 1, "trip", "trip", "rfoot"),
-    ("XMPR1", "pmos", "1.2u", "0.26u", 1, "trip", "trip", "rtop"),
-    # each signal device is two replica fingers about one shared drain, which halves x1's
-    # drops, its junction and its coupling to the gate's drop
-    ("XMNS1", "nmos", "0.6u", "0.26u", 2, "x1", "inp", "vss"),
+    # The signal footer stands alone under the divider's drops. Its gate is strapped up to
+    # vdd1 on Metal1 and its drain reaches the signal NMOS on a Metal2 bar under the row.
+    ("XMFS", "nmos", "9.6u", "0.13u", 8, "sfoot", "vdd1", "vss"),
+    # unit array: a dummy finger at each end, and the replica between the two signal
+    # devices, each of them two unit fingers about one shared drain
+    ("XMDN1", "nmos", "0.3u", "0.26u", 1, "vss", "vss", "vss"),
+    ("XMDP1", "pmos", "1.2u", "0.26u", 1, "vdd1", "vdd1", "vdd1"),
+    ("XMNS1", "nmos", "0.6u", "0.26u", 2, "x1", "inp", "sfoot"),
     ("XMPS1", "pmos", "2.4u", "0.26u", 2, "x1", "inp", "stop"),
-    ("XMNS2", "nmos", "0.6u", "0.26u", 2, "x1", "inp", "vss"),
+    ("XMNR", "nmos", "0.6u", "0.26u", 2, "trip", "trip", "rfoot"),
+    ("XMPR", "pmos", "2.4u", "0.26u", 2, "trip", "trip", "rtop"),
+    ("XMNS2", "nmos", "0.6u", "0.26u", 2, "x1", "inp", "sfoot"),
     ("XMPS2", "pmos", "2.4u", "0.26u", 2, "x1", "inp", "stop"),
+    ("XMDN2", "nmos", "0.3u", "0.26u", 1, "vss", "vss", "vss"),
+    ("XMDP2", "pmos", "1.2u", "0.26u", 1, "vdd1", "vdd1", "vdd1"),
     ("XMN2", "nmos", "0.55u", "0.26u", 1, "x2", "x1", "vss"),
     ("XMP2", "pmos", "1.2u", "0.13u", 1, "x2", "x1", "vdd1"),
-    ("XMN3", "nmos", "1.35u", "0.26u", 1, "rx_out", "x2", "vss"),
+    ("XMN3", "nmos", "1.7u", "0.26u", 2, "rx_out", "x2", "vss"),
     ("XMP3", "pmos", "3u", "0.13u", 2, "rx_out", "x2", "vdd1"),
 ]
 
@@ -86,14 +92,15 @@ CAPACITORS = {
 }
 
 # Metal3 track of each channel net; nets on one track must not overlap in x
+# x1 takes the track nearest the PMOS, so that its PMOS drops are short beside the stop drops.
 TRACKS = {
-    "cfoot": 0, "x1": 0, "rx_out": 0, "gate": 0,
-    "rx.en_b": 1, "trip": 1, "x2": 1, "nand_mid": 1, "pass": 1, "n1": 1,
+    "cfoot": 0, "trip": 0, "rx_out": 0, "gate": 0,
+    "rtop": 1, "x2": 1, "nand_mid": 1, "pass": 1, "n1": 1,
     "inp": 2, "data_b": 2,
     "en": 3, "drv_in": 3,
     "stop": 4, "pass_b": 4,
     "rfoot": 5, "ook.en_b": 5,
-    "rtop": 6, "data": 6,
+    "rx.en_b": 6, "x1": 6, "data": 6,
 }
 
 LAYERS = {
@@ -184,6 +191,14 @@ def activ_box(cell, trans):
 
 # Channel nets collect pins: (x, y, metal) where a Metal2 or Metal4 drop starts
 pins = {}
+RAILS = ("vss", "vdd1")
+
+# A net in UNDER runs on a Metal2 bar between the vss rail and the NMOS row, so it needs no
+# track. Its via pads clear the rail's Metal1 by 0.2 um and the lowest drop's Metal2 pad
+# (on a 0.3 um NMOS) by 0.25 um.
+UNDER = ("sfoot",)
+UNDER_Y = 1.38
+under = {}
 
 
 def pin(net, x, y, metal=2):
@@ -220,16 +235,29 @@ def mos(kind, w, l, fingers, drain, gate, source, x, pad_x, rows):
         rect("poly", finger.left, edge_y, finger.right, edge_y + inward * 0.55)
     rect("poly", poly[0].left, edge_y + inward * 0.25, pad_x + 0.15, edge_y + inward * 0.55)
     square("cont", pad_x, pad_y, 0.16)
-    stack(pad_x, pad_y, 1, drop)
-    pin(gate, pad_x, pad_y, drop)
+    if gate in RAILS:
+        # gate tied off: a Metal1 strap at pad_x straight to its rail
+        end_y = rows["vss_top"] - 0.1 if gate == "vss" else rows["vdd1_bottom"] + 0.1
+        rect(1, pad_x - PAD / 2, min(pad_y - 0.18, end_y), pad_x + PAD / 2, max(pad_y + 0.18, end_y))
+    else:
+        stack(pad_x, pad_y, 1, drop)
+        pin(gate, pad_x, pad_y, drop)
 
-    # sources and drains: to the rail on Metal1, or a drop from every stripe
+    # sources and drains: to the rail on Metal1, down to a bar under the row, or a drop
+    # from every stripe
     via_y = edge_y - inward * 0.15
     for net, group in ((source, stripes[0::2]), (drain, stripes[1::2])):
         for stripe in group:
             if net == rail:
                 outer = box.bottom if kind == "nmos" else box.top
                 rect(1, stripe.left, rail_edge - inward * 0.1, stripe.right, outer + inward * 0.1)
+                continue
+            if net in UNDER:
+                if kind != "nmos":
+                    raise SystemExit(f"{net} runs under the row, which only NMOS pins reach")
+                rect(1, stripe.left, UNDER_Y, stripe.right, box.bottom + 0.1)
+                stack(stripe.center().x, UNDER_Y, 1, 2)
+                under.setdefault(net, []).append(stripe.center().x)
                 continue
             rect(1, stripe.left - 0.05, via_y - 0.18, stripe.right + 0.05, via_y + 0.18)
             stack(stripe.center().x, via_y, 1, drop)
@@ -281,13 +309,19 @@ for device in RECEIVER + OOK + DRIVER:
     else:
         columns.append(device if device is FEED else [device])
 
-# The feed is wide enough for the middle resistor's two ends to drop straight down.
+# The feed is wide enough for the middle resistor's two ends to drop straight down. Only a
+# lone NMOS may stand under it, because the drops pass the PMOS row on Metal4.
 feed_width = 1.8 + SEGMENT_PITCH * (RESISTORS[1][4] - 1)
+feed_end = None
 x = row_x0
 for column in columns:
     if column is FEED:
-        feed_x, x = x, x + feed_width
+        feed_x, feed_end = x, x + feed_width
         continue
+    kinds = [device[1] for device in column]
+    if "pmos" in kinds and (feed_end is not None or any(
+            kind == "nmos" and device[6] == "vdd1" for device, kind in zip(column, kinds))):
+        raise SystemExit(f"{column[0][0]} shares its column with a PMOS, which its drops or strap would cross")
     # one gate contact x for both devices, set off from the drains so that the gate's drop
     # couples little to theirs
     width = max(activ_box(mos_cell(*device[1:5]), db.DTrans()).width() for device in column)
@@ -295,7 +329,13 @@ for column in columns:
     for name, kind, *params in column:
         mos(kind, *params, x, pad_x, rows)
     x = pad_x + PAD / 2 + 0.6
+    if feed_end is not None:
+        x, feed_end = max(x, feed_end), None
 row_x1 = x
+
+# bars under the row
+for net, xs in under.items():
+    wire(2, min(xs), UNDER_Y, max(xs), UNDER_Y, 0.26)
 
 # well: one NWell over the PMOS row and its ties under the vdd1 rail
 rect("nwell", row_x0 - 0.5, rows["pmos_top"] - pmos_height - 0.8, row_x1, vdd1_top + 0.24)
@@ -305,7 +345,8 @@ label(1, "vdd1", row_x0, rows["vdd1_bottom"] + 0.5)
 
 # ---------------------------------------------------------------- divider
 # One array of segments above the row, ends down. XRA's two ends sit over the feed gap and
-# drop straight into the channel, and cfoot runs under the trip joint to come down between.
+# drop straight into the channel, and cfoot runs under the trip joint to come down just left
+# of trip, so that the two share a track.
 res_y = vdd1_top + 2.0
 end_y = res_y + 0.61 - 0.28
 first_x = feed_x + 0.6 - SEGMENT_PITCH * RESISTORS[0][4]
@@ -328,7 +369,7 @@ trip_x, inp_x = ends["trip"][1], ends["inp"][0]
 for net, drop_x in (("trip", trip_x), ("inp", inp_x)):
     stack(drop_x, end_y, 1, 4)
     pin(net, drop_x, end_y, 4)
-cfoot_x, cfoot_y = (trip_x + inp_x) / 2, end_y - 0.7
+cfoot_x, cfoot_y = trip_x - 1.0, end_y - 0.7
 stack(ends["cfoot"][0], end_y, 1, 2)
 wire(2, ends["cfoot"][0], end_y, ends["cfoot"][0], cfoot_y)
 wire(2, ends["cfoot"][0], cfoot_y, cfoot_x, cfoot_y)

@@ -87,6 +87,10 @@ The model rows come from the model bench (`signoff sim signoff/stadua.toml model
 
 `make steps` runs the cw bench at typical on the extracted core with VDD2 at 0.15, 0.20, 0.25, 0.30 and 0.35 V (`signoff sim ... --at vdd2=LEVEL`), and keeps the printed lines in runs/vdd2-steps. Output power goes from -23.40 to -16.06 dBm and follows VDD2 squared, as equation (1) of Iguchi et al. (section II) has it, within 0.02 dB. Drain efficiency stays at 49.7 to 50.0%. The model fitted at typical, evaluated at the same levels by model/steps.tcl, lies within 0.01 dB of the extracted core's output power at every level, although its fit spans only 0.225 to 0.275 V. runs/vdd2-steps.md holds the table and doc/vdd2_steps.png the plot. This is the groundwork for an integrated output-power step.
 
+## Carrier margin
+
+`make margin` finds how far below -10 dBm available the carrier can fall before the output power leaves its -22 to -18 dBm window. At each corner margin/carrier_margin.tcl runs the carrier_level deck, which is the cw deck with the carrier level as the parameter carrier_db, through `signoff sim margin/stadua_margin.toml carrier_level --at carrier_db=LEVEL`. It steps down 3 dB at a time from the nominal level and then bisects to 0.1 dB. A level at which the switch stops, and cw's measurement fails, counts as outside. Each step is kept in runs/carrier-margin/CORNER.txt, and runs/replica.md holds the results.
+
 ## Layout
 
 ![stadua_core as drawn](doc/stadua_core_layout.png)
@@ -95,7 +99,7 @@ The core is drawn by layout/stadua_core.py from the kit's PCells. `make layout` 
 
 The receiver, OOK gate and driver share one row along the bottom edge. The NMOS devices sit on the vss rail, the PMOS devices hang from the vdd1 rail, and their nets run on seven Metal3 tracks in between. Each NMOS shares a column with the PMOS listed after it in the script's tables, for example the two devices of an inverter. NMOS pins drop to their tracks on Metal2 and PMOS pins on Metal4, so the two devices of a column never meet on one metal. The script uses the schematic's net names, except that the receiver's and the OOK gate's inner en_b are kept apart as rx.en_b and ook.en_b.
 
-In the receiver, the replica unit and the signal devices stand side by side in one orientation. Each signal device is two fingers of the replica's width about one shared drain, which keeps x1's wiring light. The divider is one array of 0.5 um rhigh segments at a 1.4 um pitch just above the row, with XRC, XRA and XRB side by side. XRA lies over a gap in the row next to the replica, so trip and inp drop from its two ends straight into the channel, and cfoot comes down between them. XCIN sits at the left end of the row and reaches the inp track on Metal5.
+In the receiver, the replica and the two signal devices form one array of unit fingers in one orientation, with the replica in the middle and a dummy finger at each end. Each of the three is two unit fingers about one shared drain, which keeps x1's wiring light. The divider is one array of 0.5 um rhigh segments at a 1.4 um pitch just above the row, with XRC, XRA and XRB side by side. XRA lies over a gap in the row left of the array, so trip and inp drop from its two ends straight into the channel, and cfoot comes down just left of trip. The signal inverter's footer stands in that gap, with its gate strapped up to vdd1 on Metal1 and its drain joined to the signal NMOS by a Metal2 bar under the row. XCIN sits at the left end of the row and reaches the inp track on Metal5.
 
 The switch's two halves are mirrored in one row right of the driver, inside a ring of substrate ties, with the gate strap fed from both ends. XCDC stands right of the switch, with XC3 and XCT above it. XCDEC1 lies above the row, right of the divider. XCPAD, XCDEC2 and XCH3A under XCH3B form the next row. out is a TopMetal1 bus between that row and the top one (XC1 and the two halves of XC2), with a strap down the right edge to XC3. The carrier runs up the left edge from XCIN to XCPAD on TopMetal1. Every device, resistor and capacitor is a table at the top of the script, and a new net needs a track in TRACKS.
 
@@ -135,6 +139,7 @@ Two commands do all of the set-up on a machine with the tools below.
 | `make test` | draws the core, compiles the model, runs the measurement tests, `signoff run` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
 | `make picture` | redraws doc/stadua_core_layout.png from the layout |
 | `make steps` | runs the cw bench at typical at five VDD2 levels, two at a time, then the model bench at typical and the fitted model at the same levels, into runs/vdd2-steps (not part of CI) |
+| `make margin` | finds at each of the five corners how far the carrier can fall below -10 dBm before output power leaves its window, two corners at a time, into runs/carrier-margin (not part of CI) |
 | `make plots` | installs gnuplot-nox when gnuplot is missing and redraws doc/vdd2_steps.png; `MODEL_RUN=FOLDER` adds the model bench's envelope and spectrum |
 
 `make crossings` runs the benches at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, and keeps the output under runs/crossings. CI (.ci/run) installs what it needs from Debian and then runs `make test`.
@@ -158,11 +163,12 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: stadua_rx, stadua_ook, stadua_driver, stadua_switch, stadua_core, stadua_tx and the coil model |
-| benches/ | ngspice testbenches (cw, cw_weak, tx, startup, nocarrier, network), and the command benches rx_loop, blocks and model |
+| benches/ | ngspice testbenches (cw, cw_weak, carrier_level, tx, startup, nocarrier, network), and the command benches rx_loop, blocks and model |
 | model/ | the Verilog-A model of the stage, its fit (fit.tcl) and the VDD2 steps on it (steps.tcl) |
 | meas/ | Tcl measurements run after each bench |
 | tests/ | tests of the measurements (`tclsh tests/all.tcl`), and the planted layout and circuit faults in tests/faults |
 | signoff/ | the configurations of the stage and of the drawn core, the locked limits and the open items |
 | crossings/ | the configuration of the crossing runs |
+| margin/ | the configuration of the carrier-level deck and the carrier-margin search (carrier_margin.tcl) |
 | doc/ | the datasheet and its plots (doc/plots.tcl), the design review table, notes on design failures and the picture of the layout |
 | runs/ | records of design attempts |
