@@ -14,7 +14,7 @@ XLIN carrier carrier_board coil l=86n
 
 * off-chip coils
 * L_ch also resonates about 0.16 pF on the drain: the switch, its strap, the pad metal and
-* the ESD pair (about 55 fF at the drain's bias). At 275 nH the drain is 25 to 31 degrees
+* the ESD pair (about 55 fF at the drain's bias). At 275 nH the drain is 23 to 29.5 degrees
 * inductive at f0 at the five corners (network bench), so it has swung low before the switch
 * turns on.
 XLCH drain_board vdd2 coil l=275n

@@ -4,13 +4,15 @@ Design review
 The plan of Stadua was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification. Findings R1 to R8 came from that review and were fixed in the plan.
 Findings S1 and S2 came from a second reading of the plan and the specification. Findings R9 to
-R16 came from the review of the first cut. Each finding names the test or run that covers it and
-that run's present result.
+R16 came from the review of the first cut, and R17 to R21 from the review of the signed-off
+stage, which found that a real package would break it. Each finding names the test or run that
+covers it and that run's present result.
 
-Unless a row says otherwise, the results are on the extracted core of commit 4287ae8 (layout 7),
-from ``signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0``, one bench at one
-corner a command, over the five locked corners. The printed lines are in runs/figures, with the
-schematic's beside them; the README's results table sets the two side by side.
+Unless a row says otherwise, the results are on the extracted core in its package, on the
+circuits and layout of commit f450559, from ``signoff sim signoff/stadua.toml BENCH --corner
+CORNER --samples 0``, one bench at one corner a command, over the five locked corners. The
+printed lines are in runs/figures/package; the README's results table sets them beside the
+figures of the stage without the package (runs/figures/extracted, commit 4287ae8).
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +27,22 @@ schematic's beside them; the README's results table sets the two side by side.
      - A parallel tank alone at out lets about half of the switch's second-harmonic current into
        the load, for H2 of -23 to -26 dBc against the -30 dBc row.
      - serious
-     - Series-resonant short at 630 MHz from out to ground (C_2 3.09 pF, L_2 20 nH), gate duty
-       35 to 45%.
-     - Row second_harmonic (cw.h2_dbc): -50.57 to -40.35 dBc, 10.35 dB of margin at fast_hot.
-       Row network_second_harmonic (network.h2_rel_db): -45.92 to -35.87 dB.
+     - Series-resonant short at 630 MHz from out to ground (C_2 3.09 pF, L_2 17.5 nH with the
+       bond and pad of h2, R19), gate duty 35 to 45%.
+     - Row second_harmonic (cw.h2_dbc): -50.27 to -39.78 dBc, 9.78 dB of margin at fast_hot.
+       Row network_second_harmonic (network.h2_rel_db): -46.15 to -36.32 dB.
    * - R2
      - The third-harmonic trap has only about 2% bandwidth and detunes with the capacitor corner,
        for H3 of -21 to -26 dBc.
      - serious
-     - Trap L_3 C_3 (53 nH, 0.32 pF) with C_t (0.27 pF) from the trap node to ground, and a
-       series short at 945 MHz at out (C_h3 1.38 pF, L_h3 21.5 nH).
-     - Row third_harmonic (cw.h3_dbc): -56.79 to -42.54 dBc, 12.54 dB of margin at fast_hot.
-       Row network_third_harmonic (network.h3_rel_db): -35.62 to -34.55 dB. On the schematic,
-       without the drain's wiring, it reads -25.5 dB at slow_cold and fast_hot_low_cap
-       (doc/failures/drain-third-harmonic-resonance.rst); the row runs on the extracted core.
+     - Trap L_3 C_3 (47 nH with two bonds, 0.32 pF) with C_t (0.27 pF) from the trap node to
+       ground, and a series short at 945 MHz at out (C_h3 1.38 pF, L_h3 18 nH with its bond and
+       pad).
+     - Row third_harmonic (cw.h3_dbc): -51.76 to -40.08 dBc, 10.08 dB of margin at fast_hot.
+       Row network_third_harmonic (network.h3_rel_db): -37.29 to -34.50 dB. On the schematic
+       of commit 4287ae8, without the drain's wiring or the package, it read -25.5 dB at
+       slow_cold and fast_hot_low_cap (doc/failures/drain-third-harmonic-resonance.rst); the
+       row runs on the extracted core.
    * - R3
      - A receiver sized for low current at fast_hot cannot toggle at slow_cold, where the carrier
        drives it only 0.1 V past threshold.
@@ -46,18 +50,18 @@ schematic's beside them; the README's results table sets the two side by side.
      - A resonant step-up at the carrier pad (about 0.6 V) and a receiver whose inverter is
        biased about 0.12 V above its trip point from a replica, so it switches hard at every
        corner (R9).
-     - Row receiver_startup (startup.ready_ns): 161.9 to 495.2 ns, worst at slow_cold_high_cap.
-       cw.ge_pct: 17.17% at least (fast_hot_low_cap). The receiver takes 17.9 uW at fast_hot
-       (blocks bench, leaf schematic).
+     - Row receiver_startup (startup.ready_ns): 158.7 to 441.3 ns, worst at slow_cold_high_cap.
+       cw.ge_pct: 14.53% at least (fast_hot_low_cap). The receiver takes 23.4 uW at fast_hot
+       (blocks bench, leaf schematic), 5.5 uW more than before its replica was doubled (R20).
    * - R4
      - At 50% duty the switch discharges the drain from about 0.36 V at each turn-on, and drain
        efficiency falls to 27 to 29% at typical.
      - serious
      - Gate duty near 41% at every corner, switch of 32 um, and a drain left inductive at f0
        (R11, doc/failures/drain-off-capacitance.rst).
-     - Row gate_duty (cw.duty_pct): 40.59 to 41.90%. Row drain_efficiency (cw.de_pct): 46.22%
-       (fast_hot) to 50.75% (fast_hot_low_cap). The drain at switch turn-on (cw.drain_on_mv):
-       78 to 228 mV.
+     - Row gate_duty (cw.duty_pct): 39.94 to 41.23%. Row drain_efficiency (cw.de_pct): 42.95%
+       (fast_hot) to 46.64% (fast_hot_low_cap). The drain at switch turn-on (cw.drain_on_mv):
+       87 to 216 mV.
    * - R5
      - The capacitor corner moves output power by about 1 dB in the high-pass section, and the
        first locked corners paired it so that the effects cancelled.
@@ -65,16 +69,17 @@ schematic's beside them; the README's results table sets the two side by side.
      - Locked corners with both capacitor corners at each extreme. out is a tap set by C_1 and
        L_1, stepped down to 50 ohm by L_4, so that a rise of every MIM capacitance lowers the
        drain resistance through C_dc and raises it through the tap by about as much.
-     - Row output_power (cw.pout_dbm): -20.71 (slow_cold_high_cap) to -18.98 dBm (typical),
-       0.98 dB from the top edge and 1.29 dB from the bottom. Crossings below.
+     - Row output_power (cw.pout_dbm): -20.91 (slow_cold_high_cap) to -19.23 dBm (fast_hot),
+       1.23 dB from the top edge and 1.09 dB from the bottom. Crossings below.
    * - R6
      - A 175 nH choke loads the drain with its own loss, and output power goes past -18 dBm at a
        fast crossing.
      - serious
-     - Drain load counted with the choke's loss (Q of 15). The choke is now 300 nH, because the
-       drain's own 0.1 pF must be resonated and the drain left inductive at f0 (R11).
-     - Row output_power at every corner and crossing, as under R5: -18.62 dBm at the fast_hot
-       crossing with low capacitance and VDD2 at 0.2625 V. network.z_f0_ohm: 1657 to 1849 ohm.
+     - Drain load counted with the choke's loss (Q of 15). The choke is now 275 nH, because the
+       drain's own capacitance with its pad must be resonated and the drain left inductive at
+       f0 (R11, R17).
+     - Row output_power at every corner and crossing, as under R5 and in the crossings below.
+       network.z_f0_ohm: 1652 to 1805 ohm.
    * - R7
      - With the supply currents swapped, drain efficiency reads 118% and global efficiency 11.3%,
        and both pass.
@@ -83,7 +88,8 @@ schematic's beside them; the README's results table sets the two side by side.
        against SIGNOFF_VDD or SIGNOFF_VDD2, both efficiencies in (0, 100%], global below drain.
      - tests/meas.test cases cw-2, cw-3 and cw-4 (swapped supplies, swapped corner voltages,
        swapped current vectors) fail the measurement, as they must. Row off_bit_supply
-       (tx.idd2_off_pct): at most 0.0254% of the on bit.
+       (tx.idd2_off_pct): at most 0.0254% of the on bit. In the package the zero bit's VDD2
+       current is taken by its size (doc/failures/off-bit-supply-sign.rst, tests/meas.test tx-1b).
    * - R8
      - Raising en with data high, or running with no carrier, can leave the switch on and draw
        2.5 to 3.6 mA from VDD2.
@@ -92,7 +98,7 @@ schematic's beside them; the README's results table sets the two side by side.
        rx_out is low. After en the input falls to its bias, which stays about 0.12 V above the
        trip point, so without a carrier the switch stays off. The OOK gate is keyed by a NAND of
        data and en with pull-downs from both.
-     - Row enable_vdd2_peak (startup.peak_idd2_ua): 521 to 660 uA, equal to the steady carrier
+     - Row enable_vdd2_peak (startup.peak_idd2_ua): 557 to 708 uA, equal to the steady carrier
        peak at every corner. Row no_carrier_vdd2 (nocarrier.idd2_ua): at most 0.0249 uA.
        Both read the receiver input under its extracted name as well
        (doc/failures/extracted-probe-name.rst).
@@ -101,14 +107,16 @@ schematic's beside them; the README's results table sets the two side by side.
        inverter ran in weak inversion with a gain near one. The first drawn core of the new
        receiver failed the same way (doc/failures/signal-drain-wiring.rst).
      - serious
-     - Series coil L_in (88 nH) with 2.5 pF on chip at the pad, and an inverter AC-coupled and
-       biased from a replica through a resistor divider toward VDD1 (runs/receiver-margin.md).
-       The signal devices are drawn as two fingers about a shared drain to keep x1's wiring
-       light.
-     - Row output_power_weak_carrier (cw_weak.pout_dbm, carrier 0.1416 V open circuit): -21.10
-       (slow_cold_high_cap) to -19.10 dBm, 0.90 dB of margin. The schematic gives -20.70 to
-       -18.97 dBm. Row receiver_stability (rx_loop.phase_margin_deg, leaf schematic): 94.72
-       degrees at least (fast_hot). Row receiver_startup as under R3.
+     - Series coil L_in (86 nH, 88 nH with the carrier's bonds) with 2.5 pF on chip at the pad,
+       and an inverter AC-coupled and biased from a replica through a resistor divider toward
+       VDD1 (runs/receiver-margin.md). The signal devices are drawn as two fingers about a
+       shared drain to keep x1's wiring light.
+     - Row output_power_weak_carrier (cw_weak.pout_dbm, carrier 0.1416 V open circuit): -21.67
+       (slow_cold_high_cap) to -19.39 dBm, 0.33 dB of margin, against 0.90 dB without the
+       package. The carrier-margin search puts the edge 3.10 dB below -10 dBm at
+       slow_cold_high_cap (runs/carrier-margin). Row receiver_stability
+       (rx_loop.phase_margin_deg, leaf schematic): 91.74 degrees at least (fast_hot). Row
+       receiver_startup as under R3.
    * - R10
      - Mismatch at slow_cold moved output power down to -27.0 dBm and both efficiencies under
        their rows.
@@ -116,8 +124,8 @@ schematic's beside them; the README's results table sets the two side by side.
      - The receiver of R9. The enable moved into the receiver's headers so that no stack or
        skewed stage is left in the chain (doc/failures/chain-mismatch.rst).
      - Locked mismatch rows, ten samples at typical, slow_cold and slow_cold_high_cap
-       (``--samples 10 -j 2``): output power -20.80 to -18.94 dBm, drain efficiency at least
-       46.19%, global efficiency at least 19.36%.
+       (``--samples 10 -j 2``): output power -21.08 to -19.21 dBm, drain efficiency at least
+       43.23%, global efficiency at least 18.19%.
    * - R11
      - With the high MIM capacitance drain efficiency was 30.8 to 33%, because the drain was
        capacitive at f0 and the switch turned on at 360 to 470 mV.
@@ -125,39 +133,40 @@ schematic's beside them; the README's results table sets the two side by side.
      - Locked corners slow_cold_high_cap and fast_hot_low_cap. L_ch raised to 300 nH and the
        network refitted, so the drain is inductive at f0 at both capacitor corners
        (doc/failures/capacitor-corner-drain-phase.rst).
-     - network.z_f0_deg: 21.2 to 25.6 degrees inductive. Row drain_efficiency at
-       slow_cold_high_cap: 46.67%, with the drain at 172 mV at turn-on (cw.drain_on_mv).
+     - network.z_f0_deg: 22.9 to 29.5 degrees inductive in the package. Row drain_efficiency at
+       slow_cold_high_cap: 43.70%, with the drain at 156 mV at turn-on (cw.drain_on_mv).
    * - R12
      - Gate duty over 45% at -20 C crossings and in mismatch samples at typical.
      - serious
-     - Duty set near 41% by the divider's ratio (0.29) and the step-up gain, and a driver
-       balanced at every corner (doc/failures/slow-corner-driver-skew.rst).
-     - Row gate_duty: 40.59 to 41.90% at the five corners. Row gate_duty_mismatch, ten samples:
-       41.11 to 42.93% (typical), 40.30 to 44.18% (slow_cold), 40.22 to 44.34%
-       (slow_cold_high_cap), 0.66 points under the edge. At the seven crossings 40.61 to 42.01%.
+     - Duty set near 41% by the divider's ratio (0.29) and the step-up gain, a driver balanced
+       at every corner (doc/failures/slow-corner-driver-skew.rst), and XMN3 at 1.7 um, which
+       ends rx_out's pulse early and centres the duty (runs/replica.md).
+     - Row gate_duty: 39.94 to 41.23% at the five corners. Row gate_duty_mismatch, ten samples:
+       39.91 to 41.95% (typical), 38.73 to 42.25% (slow_cold), 38.25 to 41.96%
+       (slow_cold_high_cap), 2.75 points under the 45% edge. At the ten crossings 39.81 to 41.67%.
    * - R13
      - H4 to H9 at the load were -19 to -39 dBc; H5 and H6 reached -21 and -19 dBc at fast_hot.
      - serious
      - out made a tap at about 240 ohm and stepped down to the port by the off-chip L_4
        (51 nH), a low-pass section; the trap tuned near 1.2 GHz keeps the 4th harmonic out
        (doc/failures/upper-harmonics.rst).
-     - Row upper_harmonics (cw.h4_10_dbc): -52.67 to -43.67 dBc, 13.67 dB of margin at
-       slow_cold_high_cap. network.h4_10_rel_db: -36.85 to -32.69 dB.
+     - Row upper_harmonics (cw.h4_10_dbc): -55.50 to -43.57 dBc, 13.57 dB of margin at
+       fast_hot. network.h4_10_rel_db: -46.41 to -39.59 dB.
    * - R14
      - The peak VDD2 current was taken after enable only, while the start of the third bit of
        the pattern drew more (1495 uA at fast_hot).
      - moderate
      - tx prints the peak from the first bit start on (tx.peak_idd2_ua), under a row of its own.
-     - Row pattern_vdd2_peak (tx.peak_idd2_ua): 629 to 957 uA, 543 uA of margin at fast_hot.
+     - Row pattern_vdd2_peak (tx.peak_idd2_ua): 667 to 1014 uA, 486 uA of margin at fast_hot.
        tests/meas.test tx-7 (peak at the first or the third bit start, none before the pattern).
    * - R15
      - The on/off figure passed at about 50 dB when no on bit carried a carrier.
      - moderate
      - The measurement counts a one below -26 dBm as a wrong bit and reads the ratio as 0 dB.
      - tests/meas.test tx-3 (a one at -27 dBm) and tx-6 (a silent one bit, first or last), both
-       passing. Row on_off_ratio (tx.on_off_db): 56.97 dB at least (slow_cold), against over
-       150 dB on the schematic; the carrier couples through the core's wiring to out in the off
-       bit.
+       passing. Row on_off_ratio (tx.on_off_db): 57.72 dB at least (slow_cold), against over
+       150 dB on the schematic of commit 4287ae8; the carrier couples through the core's wiring
+       to out in the off bit.
    * - R16
      - Comments stating reasons that did not hold (the receiver's current spread, the drain's
        tuning).
@@ -166,6 +175,83 @@ schematic's beside them; the README's results table sets the two side by side.
        measured on the present design; the drain's tuning comment now gives the network bench's
        21 to 28 degrees.
      - Read against runs/figures when the comments were written; not a test.
+   * - R17
+     - No pad ring: each pad carried only 50 fF and the grounds were ideal. The kit's ESD pair
+       adds about 65 fF a pad. With the pair on every pad and the coils unchanged, drain
+       efficiency at fast_hot fell from 46.2 to 40.9% and H4 to H10 rose from -47.4 to
+       -38.7 dBc; the carrier pad swings about 0.57 V on each side of ground into thin-oxide
+       gates and the ESD diode to vss.
+     - serious
+     - stadua_tx models every pad (circuits/pad.spice): a 1 nH, 0.07 ohm bond on every pad,
+       the supplies and grounds included, 50 fF of pad metal through 1 kohm of substrate, and
+       the kit's diodevss_2kv and diodevdd_2kv on each signal pad. The coils were retuned
+       (L_ch 275 nH, L_3 47, L_1 56, L_4 49, L_in 86 nH; runs/package.md), and vss has four bonds
+       (doc/failures/ground-bond-resonance.rst, package-detuned-network.rst,
+       pad-metal-timestep.rst, network-operating-point.rst, off-bit-supply-sign.rst).
+     - Every locked row and every row of our own with the package at the five corners (README,
+       runs/figures/package): drain efficiency 42.95% at least (fast_hot), H4 to H10 -43.57 dBc
+       at most (fast_hot), the drain 22.9 to 29.5 degrees inductive at f0 (network). The
+       carrier pad (meas/pad.tcl on the cw runs, runs/figures/package/pad.txt) swings 545 to
+       585 mV on each side of ground, and its ESD diode to vss conducts at most 5.3 uA at the
+       crest (fast_hot_low_cap).
+       tests/stage.test (pad-1 to pad-7) holds the measurement.
+   * - R18
+     - Shared ground bond: C_pad returns about 3 mA of carrier current through the core's one
+       vss bond, and C_1 couples the carrier it puts on vss into out in the off bit. The on/off
+       ratio came to 34.4 dB at typical on the schematic with the old coils, against the locked
+       40 dB.
+     - serious
+     - XCPAD's bottom plate is a pin of its own (vss_carrier) with its own pad and bond,
+       returned at board ground beside L_in's. Its plate is Metal5 and taps no substrate, so it
+       extracts as a net of its own. The receiver stays on the core's vss, because a second
+       ground that taps the substrate would extract as one net with the switch's
+       (runs/package-grounds.md).
+     - Row on_off_ratio (tx.on_off_db): 57.72 dB at least (slow_cold). The kept extracted tx
+       run with XCPAD moved back onto the core's vss in a scratch copy gave 47.11 dB at typical
+       and 41.91 dB at slow_cold, against 65.34 and 57.66 dB kept (runs/package.md, "Carrier
+       ground").
+   * - R19
+     - Bond wires detune the series shorts: 1 nH in series with L_2 and L_h3 moved each notch
+       by about 2.5%, beyond its half-bandwidth, and the network's 3f0 transfer read -29.6 dB
+       against the -30 dB row of our own.
+     - moderate
+     - L_2 17.5 nH and L_h3 18 nH: the bond's inductance is taken off, and the pad's capacitance
+       across each short's bond and coil as well (runs/package.md, P2 and P3).
+     - Rows network_second_harmonic and network_third_harmonic: -36.32 and -34.50 dB at worst.
+       Rows second_harmonic and third_harmonic: -39.78 and -40.08 dBc at worst (fast_hot).
+   * - R20
+     - The replica did not sit in the signal units' conditions: it alone had a footer, its
+       header was 0.6 um for one unit against 6 um for four, and it was a single finger at the
+       edge of a gap. The comment "trip sits at the unit's trip point" was not true by
+       construction.
+     - moderate
+     - The replica is two units and the signal inverter four, with 1.5 um of header and 2.4 um
+       of footer a unit on both, each device two unit fingers about a shared drain, drawn as one
+       array with the replica in the middle and a dummy finger at each end. The comment of
+       stadua_rx states the tracking from rx_loop's loop gain: trip follows 0.95 of a shift of
+       the unit's trip point at typical and 0.80 at slow_cold, the signal inverter's bias 0.67
+       and 0.57 (runs/replica.md, doc/failures/signal-footer-edge.rst,
+       duty-centring-weak-carrier.rst).
+     - gate_duty at the crossings sf_cold_low_supply, fs_cold_low_supply and
+       slow_cold_high_supply (below): 40.85, 41.67 and 39.81%. Row gate_duty_mismatch: 38.25 to 42.25% over
+       the three corners' samples.
+   * - R21
+     - Resistance that the extraction leaves out: the switch's sources returned through one
+       0.4 um Metal2 bar with one Via1 a stripe, and the drain ran on a 0.5 um Metal1 bar to six
+       single-via stacks, about 1 ohm and 2 to 3 ohm by hand estimate.
+     - moderate
+     - The sources drop into one Metal1 plate on the vss rail under the switch, which is the vss
+       pin, and the drains rise into a plate on Metal1 to Metal5 with 364 vias on each of Via1
+       to Via4 and 84 TopVia1s. The estimates beside the straps in layout/stadua_core.py are
+       0.035 ohm (source) and 0.17 ohm (drain), from the SG13G2 Process Specification's target
+       values (runs/layout-package.md). The gate is now a poly bar under both halves, fed from
+       both ends, about 50 ohm at the middle fingers by the same estimate. The receiver shares
+       the core's vss with the switch (R18).
+     - The estimates, read in the script; the script stops if the drain plate holds fewer vias
+       than its estimate counts. Scratch cw runs with the estimates as resistors in series with
+       the switch's fingers: the old straps cost 0.1 to 0.2 points of drain efficiency, not the
+       review's 1 to 2 (runs/layout-package.md). cw with the package: 42.95% at fast_hot and
+       43.70% at slow_cold_high_cap.
    * - S1
      - Fast transistors at 85 C with VDD1 at 0.9 V, VDD2 at 0.2375 V and low capacitance, a
        crossing that no locked corner covers, could bring global efficiency under 10%.
@@ -184,8 +270,9 @@ schematic's beside them; the README's results table sets the two side by side.
 
 The plan's review also worked through cases that it found sound, and two of them concern the
 model. It estimated about 30 pJ a bit against the 45 pJ stretch row. The model bench gives
-28.71 pJ at typical over 64 pseudo-random bits (runs/figures/model/model_typical.txt), and
-40.10 pJ at fast_hot, where the row does not apply. It estimated about 12 minutes of CI on 8
+29.67 pJ at typical over 64 pseudo-random bits in the package
+(runs/figures/package/model_typical.txt; 28.71 pJ without it), and 46.18 pJ at fast_hot, where
+the row does not apply. It estimated about 12 minutes of CI on 8
 cores. The model bench has since added its fit, the 1-0-1 pattern on the transistors and its
 planted fault at three corners each. ``.ci/run`` on a clean clone of commit 9603458 took
 1065 s on 8 cores, with the model bench's eight transistor runs three at a time.
@@ -193,7 +280,8 @@ planted fault at three corners each. ``.ci/run`` on a clean clone of commit 9603
 Crossings
 ---------
 
-``make crossings`` was run once on commit 4287ae8's circuits and layout, outside CI. It runs
+``make crossings`` was run once on the stage in its package, on the circuits and layout of
+commit f450559, outside CI; its thirty commands ran three at a time. It runs
 cw, startup and network on the extracted core at each corner of crossings/stadua_crossings.toml,
 where every locked row and every row of our own applies, and keeps the output under
 runs/crossings.
@@ -209,65 +297,90 @@ runs/crossings.
      - duty (%)
      - ready (ns)
      - Result
-   * - fast_hot_low_supply: ff, 85 C, VDD1 0.75 V, VDD2 0.2625 V, cap wcs
-     - -19.22
-     - 45.25
-     - 21.83
-     - -40.6, -42.8, -48.2
-     - 41.94
-     - 184
+   * - fast_hot_low_supply: ff, 85 C, VDD1 0.75 V, VDD2 0.2625 V, res bcs, cap wcs
+     - -19.4
+     - 42.26
+     - 19.93
+     - -40.07, -40.5, -45.51
+     - 41.07
+     - 177.8
      - every row met
-   * - slow_hot: ss, 85 C, VDD1 0.75 V, VDD2 0.2375 V, cap bcs
-     - -20.10
-     - 47.36
-     - 21.31
-     - -41.4, -56.4, -53.0
-     - 41.44
-     - 270
+   * - slow_hot: ss, 85 C, VDD1 0.75 V, VDD2 0.2375 V, res wcs, cap bcs
+     - -20.49
+     - 44.31
+     - 19.55
+     - -41.36, -51.92, -57.58
+     - 40.6
+     - 257.1
      - every row met
    * - typical_cold_high_cap: tt, -20 C, VDD1 0.75 V, VDD2 0.2375 V, cap wcs
-     - -20.34
-     - 46.60
-     - 20.30
-     - -40.6, -44.3, -47.0
-     - 42.01
-     - 327
+     - -20.51
+     - 43.63
+     - 19.23
+     - -40.2, -42.03, -48.76
+     - 41.27
+     - 311.1
      - every row met
-   * - fast_cold: ff, -20 C, VDD1 0.9 V, VDD2 0.2625 V, cap wcs
-     - -19.02
-     - 46.57
-     - 18.56
-     - -40.3, -42.5, -47.3
-     - 40.87
-     - 241
+   * - fast_cold: ff, -20 C, VDD1 0.9 V, VDD2 0.2625 V, res bcs, cap wcs
+     - -19.16
+     - 43.46
+     - 16.89
+     - -39.88, -40.03, -43.23
+     - 40.29
+     - 234.9
      - every row met
    * - slow_cold_low_res: ss, -20 C, VDD1 0.75 V, VDD2 0.2375 V, res bcs, cap bcs
-     - -20.25
-     - 46.85
-     - 20.82
-     - -41.2, -56.8, -52.8
-     - 41.92
-     - 283
+     - -20.61
+     - 43.79
+     - 19.27
+     - -41.13, -51.76, -55.52
+     - 41.24
+     - 247.6
      - every row met
    * - fast_hot_high_res (S1): ff, 85 C, VDD1 0.9 V, VDD2 0.2375 V, res wcs, cap bcs
-     - -19.49
-     - 50.73
-     - 17.22
-     - -41.3, -55.0, -46.8
-     - 40.69
-     - 264
+     - -19.84
+     - 46.6
+     - 14.58
+     - -41.1, -49.7, -45.41
+     - 40.4
+     - 260.3
      - every row met
-   * - fast_hot_low_cap_high_vdd2: ff, 85 C, VDD1 0.9 V, VDD2 0.2625 V, cap bcs
-     - -18.62
-     - 50.74
-     - 19.48
-     - -41.2, -55.0, -46.9
-     - 40.61
-     - 162
+   * - fast_hot_low_cap_high_vdd2: ff, 85 C, VDD1 0.9 V, VDD2 0.2625 V, res bcs, cap bcs
+     - -18.98
+     - 46.66
+     - 16.59
+     - -41.07, -49.74, -45.87
+     - 40.31
+     - 158.7
+     - every row met
+   * - sf_cold_low_supply: sf, -20 C, VDD1 0.75 V, VDD2 0.2375 V, res wcs, cap wcs
+     - -20.62
+     - 43.36
+     - 19.06
+     - -40.24, -42.43, -48.12
+     - 40.85
+     - 377.8
+     - every row met
+   * - fs_cold_low_supply: fs, -20 C, VDD1 0.75 V, VDD2 0.2375 V, res wcs, cap wcs
+     - -20.42
+     - 43.89
+     - 19.38
+     - -40.16, -41.77, -49.39
+     - 41.67
+     - 390.5
+     - every row met
+   * - slow_cold_high_supply: ss, -20 C, VDD1 0.9 V, VDD2 0.2375 V, res wcs, cap wcs
+     - -20.26
+     - 44.84
+     - 16.35
+     - -39.98, -41.49, -46.93
+     - 39.81
+     - 396.8
      - every row met
 
-The network rows hold at every crossing: network.h2_rel_db -35.87 dB and network.h3_rel_db
--34.55 dB at worst. Only the stretch row of global efficiency (18%) is printed as missed at the
-fast crossings, and it applies at typical only. The output power comes closest to its top edge
-at fast_hot_low_cap_high_vdd2 (0.62 dB) and to its bottom edge at typical_cold_high_cap
-(1.66 dB).
+The network rows hold at every crossing: network.h2_rel_db -36.29 dB and network.h3_rel_db
+-34.42 dB at worst. Only the stretch row of global efficiency (18%) is printed as missed at the
+fast crossings and at slow_cold_high_supply, and it applies at typical only. The output power
+comes closest to its top edge at fast_hot_low_cap_high_vdd2 (1.02 dB) and to its bottom edge at
+sf_cold_low_supply (1.38 dB). At the three crossings of R20 the gate duty is 39.81 to
+41.67%. Drain efficiency is at least 42.26% over the ten (fast_hot_low_supply).

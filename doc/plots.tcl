@@ -219,6 +219,8 @@ set output "@PNG@"
 set title "1-0-1 at 1 Mb/s, carrier envelope at the load\n(@RUN@)"
 set grid
 set key top right opaque
+# headroom above the carrier, so that the key never covers the last bit
+set offsets 0, 0, graph 0.2, 0
 set xlabel "Time (ns)"
 set ylabel "Carrier amplitude (mV)"
 plot "@DATA@" using 1:($2 * 1e3) title "transistors, extracted core" with lines linewidth 2 linecolor rgb "#1f5fa8", \

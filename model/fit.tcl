@@ -43,9 +43,10 @@ namespace eval fit {
     variable quantities {a_on idd1_on idd2_on idd1_off idd2_off}
     variable axes {dvdd1 dvdd2 dpin}
 
-    # The runs are independent, but signoff counts a command bench as one core, so they run
-    # one after another to keep the machine at no more ngspice processes than cores.
-    variable lanes 1
+    # The runs are independent and run two at a time. signoff counts a command bench as one
+    # core, so the Makefile gives `signoff run` 5 cores: with the model's three corners side
+    # by side, 3 x 2 + 2 others make 8 ngspice processes at most (doc/failures/model-bench-ci-time.rst).
+    variable lanes 2
 
     variable card_file stadua_fit.mod
     variable model_name stadua_fit
@@ -84,9 +85,13 @@ proc fit::deck {cw_text point header netlist root} {
     variable stop
     lassign $point name vdd1 vdd2 pin
 
+    # 1 Pohm from every node to ground lets gmin stepping find the operating point at VDD1
+    # 0.768 V, where the receiver's divider nodes left the matrix singular and only source
+    # stepping found it (doc/failures/fit-operating-point.rst). It adds about 2 fA to VDD2's
+    # current at the operating point, 0.37 pA at slow_cold; 1 Tohm would add 1.7 pA.
     set deck [list \
         [format "* fit %s: VDD1 %.4g V, VDD2 %.4g V, carrier %.4g dBm" $name $vdd1 $vdd2 $pin] \
-        ".include $header" ".include $netlist"]
+        ".include $header" ".include $netlist" ".option rshunt=1e15"]
     set replaced {vvdd1 0 vvdd2 0 vcarrier 0 vdata 0 ven 0 .save 0 tran 0 write 0}
     foreach line [spice::netlist_lines $cw_text] {
         set words [regexp -all -inline {\S+} $line]

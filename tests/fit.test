@@ -118,6 +118,11 @@ test fit-12 {deck for a point: its supplies, carrier, data and enable} -body {
         [lsearch -inline -all $deck {.save *}] [lsearch -inline -all $deck {tran *}] [lsearch -inline -all $deck {write *}]
 } -result {{{Vvdd1 vdd1 0 0.768} {Vvdd2 vdd2 0 0.275} {Vcarrier carrier_src 0 sin(0 0.251785 315e6)} {Vdata data_src 0 pwl(0 0.768 6e-07 0.768 6.05e-07 0)} {Ven en_src 0 0.768}} {{.include /corner/header.spice} {.include /corner/cells.spice} {.include /project/circuits/coil.spice} {.include /project/circuits/pad.spice} {.include /project/circuits/stadua_tx.spice}} {{.save v(out) v(vdd1) i(vvdd1) v(vdd2) i(vvdd2)}} {{tran 20p 7.7e-07 400n 20p}} {{write fit_test.raw}}}
 
+test fit-12a {deck for a point: a shunt to ground on every node, after the netlist} -body {
+    set deck [point_deck {test 0.768 0.275 -8}]
+    expr {[lsearch -exact $deck {.option rshunt=1e15}] - [lsearch -exact $deck {.include /corner/cells.spice}]}
+} -result 1
+
 test fit-13 {every other line of the cw bench kept as it is} -body {
     set deck [point_deck {test 0.768 0.275 -8}]
     set lost {}

@@ -9,6 +9,7 @@ Stadua is the 315 MHz OOK transmitter output stage of a body-area sensor radio o
                 |                                                                      |
  carrier - L_in +- carrier - C_in - stadua_rx - rx_out - stadua_ook - drv_in -         |
                 |  C_pad                ^ en               ^ data, en        |         |
+                |  vss_carrier ----------------------------------------------|---------+- ground, own bond
                 |                                          stadua_driver - gate        |
                 |                                                            |         |
                 |                                                     stadua_switch    |
@@ -24,136 +25,198 @@ Stadua is the 315 MHz OOK transmitter output stage of a body-area sensor radio o
                 +----------------------------------------------------------------------+
 ```
 
-An off-chip coil L_in (88 nH) and an on-chip capacitor C_pad (2.5 pF) step the -10 dBm carrier up to about 0.6 V at the pad, with a loaded Q of about 2.8, so the capacitor corner moves the gain little. The receiver couples it through C_in (0.18 pF) into an inverter whose input sits about 0.11 V above its own trip point. That bias comes from a replica of the same inverter units through a resistor divider toward VDD1 (ratio 0.29), so the inverter's output is high for about 41% of each period and low without a carrier. Two inverters then square the pulse for the OOK gate. While en is low the receiver draws no bias current, its input is precharged to VDD1 and rx_out is low. The OOK gate passes rx_out to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter pair drives the NMOS switch. The choke L_ch (300 nH) and the DC block C_dc form a high-pass section that leaves the drain about 1.7 to 1.85 kohm and 21 to 28 degrees inductive at f0, so the drain has swung low before the switch turns on. The trap L_3 C_3 with C_t to ground holds the drain low at 2f0 and high at 3f0 at both capacitor corners. out is a tap at about 240 ohm, set by C_1 and L_1, and the off-chip L_4 (51 nH) steps it down to the 50 ohm port as a low-pass section, which keeps the harmonics from 4f0 up out of the load. Two series-resonant shorts at out (630 and 945 MHz) take the second and third harmonics to ground. The coils are off-chip lumped models with a Q of 15; the pad loads are 50 fF each in stadua_tx. The drain impedance and phase in this paragraph are the network bench's, and the duty the cw bench's, on the extracted core (runs/figures/extracted); the pad swing comes from the cw decks rerun with that node saved (runs/receiver-margin.md, "Kept cut") and the input's height above the trip point from the extracted cw_weak deck rerun with those nodes saved (runs/receiver-margin.md, "Drawn signal devices"); the loaded Q, the tap's 240 ohm and the divider ratio are design values, set by hand calculation and written beside the devices.
+An off-chip coil L_in (86 nH, 88 nH with the carrier pad's two bonds) and an on-chip capacitor C_pad (2.5 pF) step the -10 dBm carrier up to about 0.59 V at the pad, with a loaded Q of about 2.75, so the capacitor corner moves the gain little. The receiver couples it through C_in (0.18 pF) into an inverter whose input sits about 0.12 V above its own trip point. That bias comes from a replica of the same inverter units, in the same header and footer conditions and drawn inside the same array, through a resistor divider toward VDD1 (ratio 0.29), so the inverter's output is high for about 41% of each period and low without a carrier. Two inverters then square the pulse for the OOK gate. While en is low the receiver draws no bias current, its input is precharged to VDD1 and rx_out is low. The OOK gate passes rx_out to the driver only while data and en are both high, and otherwise pulls the driver input low. A tapered inverter pair drives the NMOS switch. The choke L_ch (275 nH) and the DC block C_dc form a high-pass section that leaves the drain about 1.65 to 1.8 kohm and 23 to 29 degrees inductive at f0 with its pad, so the drain has swung low before the switch turns on. The trap L_3 C_3 with C_t to ground holds the drain low at 2f0 and high at 3f0 at both capacitor corners. out is a tap at about 240 ohm, set by C_1 and L_1, and the off-chip L_4 (49 nH) steps it down to the 50 ohm port as a low-pass section, which keeps the harmonics from 4f0 up out of the load. Two series-resonant shorts at out (630 and 945 MHz) take the second and third harmonics to ground. The coils are off-chip lumped models with a Q of 15. The core sits in a package model (below): every pad has its bond wire, the signal pads the kit's ESD pair, and C_pad returns its carrier current through a ground pad of its own. The drain impedance and phase in this paragraph are the network bench's, and the duty the cw bench's, on the extracted core in its package (runs/figures/package); the pad swing is meas/pad.tcl's reading of the cw runs (runs/figures/package/pad.txt); the input's height above the trip point, the loaded Q, the tap's 240 ohm and the divider ratio are design values, set by hand calculation and written beside the devices.
+
+## Package
+
+circuits/pad.spice models the pads and bonds, and stadua_tx puts the core in that package with the coils on the board side. Board ground is the bench's node 0, where the coils, the load and the sources return.
+
+| Element | Model | Value | Where it comes from |
+|---|---|---|---|
+| Bond wire (`bond`) | series L and R | 1 nH, 0.07 ohm | 1 mm of 25 um gold wire at about 1 nH/mm; gold's 2.4e-8 ohm m over a skin depth of 4.4 um at 315 MHz. Mutual inductance between wires is not modelled. |
+| Pad metal | kit's cparasitic to the substrate | 50 fF | estimated pad load |
+| Substrate under a pad | resistor to the die's vss | 1 kohm | rho/4r of 2.8 kohm for a disc of the pad's area into 50 ohm cm (SG13G2 Process Specification, 2.13), with ties at the pad's edge taking about two thirds off |
+| ESD pair (`pad`) | the kit's diodevss_2kv (vss to pad) and diodevdd_2kv (pad to vdd1) | 33 and 30 fF at zero bias | the kit's ESD library, loaded with the corner by cornerDIO.lib |
+
+| Pad | Die net | Elements |
+|---|---|---|
+| carrier, data, en, drain, trap, out (tank), h2, h3 | the core's pin | pad metal, substrate resistance, ESD pair, bond |
+| vss_carrier | XCPAD's bottom plate | as a signal pad, since XCPAD is its only path on the die |
+| vdd1 | the core's vdd1 | pad metal, substrate resistance, bond (`supply_pad`) |
+| vss, four bonds | the core's vss | bond each; with one, the VDD1 decoupling and the vdd1 and vss bonds resonate near 5f0 and H5 reached -27.5 dBc at fast_hot_low_cap (doc/failures/ground-bond-resonance.rst) |
+
+C_pad's carrier current (about 3 mA) returns on the vss_carrier bond, apart from the switch's ground. Through the core's shared vss bond it put enough carrier on vss for an on/off ratio of 34.4 dB at typical, against the locked 40 dB (runs/package-grounds.md). XCPAD's bottom plate is Metal5 and taps no substrate, so vss_carrier is a net of its own in LVS; a receiver on a ground of its own would have shared the substrate with the switch's and extracted as one net.
+
+The coils were retuned for the package (runs/package.md, "Kept coils"):
+
+| Coil | Without the package (nH) | In the package (nH) | Reason |
+|---|---|---|---|
+| L_in | 88 | 86 | with the carrier's two bonds, the step-up peaks at 320 MHz again at typical |
+| L_ch | 300 | 275 | resonates the drain's ESD pair and pad metal as well, so the drain stays inductive at f0 |
+| L_3 | 53 | 47 | the trap's and the tank's bonds in series |
+| L_1 | 59 | 56 | the out pad's bond and ESD pair |
+| L_4 | 51 | 49 | as L_1 |
+| L_2 | 20 | 17.5 | the bond and pad of h2; notch at the load at 630 MHz |
+| L_h3 | 21.5 | 18 | the bond and pad of h3; notch at the out pad at 945 MHz |
+
+No on-chip capacitor changed.
 
 ## Results
 
-Each cell gives the figure on the extracted core first and on the schematic second. The extracted figures are from `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out build/signoff/e_BENCH_CORNER`, which runs the netlists, extracted core and seeds that `signoff run` configures. `.ci/run` on a clean clone of commit 9603458, with an empty HOME on 8 cores, printed the same extracted figures and the model's in its table (build/signoff/stadua/spec/table.md), ended SIGNOFF PASS on both configurations and took 1065 s; the schematic figures from the same command with `--schematic` (`--out build/signoff/s_BENCH_CORNER`). Both are of commit 4287ae8's circuits and layout, one bench at one corner a command, and the printed lines are kept in runs/figures and copied into this table. rx_loop and blocks rewrite the leaf cells' netlists, which the extracted core does not hold, so they run on the leaf schematics in both cases and print a line that says so; their rows show one figure. The margin is the distance to the nearer edge of the row at the corner where it is least, extracted first. sc_hc and fh_lc are slow_cold_high_cap and fast_hot_low_cap.
+Each cell gives the figure of the extracted core in its package first, and of the extracted core without the package second. The first are from `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out build/signoff/p_BENCH_CORNER` on the circuits and layout of commit f450559, which runs the netlists, extracted core and seeds that `signoff run` configures; their printed lines are kept in runs/figures/package. The second are the same command on commit 4287ae8, before the package (runs/figures/extracted). Later commits changed comments in the circuits but no device, value or connection, and no layout; the model's fit gained a shunt option (doc/failures/fit-operating-point.rst), and the model lines are from the tree with it. rx_loop and blocks rewrite the leaf cells' netlists, which the extracted core does not hold, so they run on the leaf schematics in both cases and print a line that says so. The margin is the distance of the packaged figure to the nearer edge of the row at the corner where it is least. sc_hc and fh_lc are slow_cold_high_cap and fast_hot_low_cap.
 
-| Figure | Row | typical | slow_cold | sc_hc | fast_hot | fh_lc | Margin at the worst corner |
+| Figure | Row | typical | slow_cold | sc_hc | fast_hot | fh_lc | Margin at the worst corner, package |
 |---|---|---|---|---|---|---|---|
-| Output power (dBm) (cw.pout_dbm) | -22 to -18 | -18.98 / -18.88 | -20.25 / -20.11 | -20.71 / -20.52 | -19.06 / -18.96 | -19.49 / -19.50 | 0.98 (typical) / 0.88 (typical) |
-| Output power, carrier 3 dB low (dBm) (cw_weak.pout_dbm) | -22 to -18 | -19.10 / -18.97 | -20.91 / -20.38 | -21.10 / -20.70 | -19.23 / -19.12 | -19.55 / -19.49 | 0.90 (sc_hc) / 0.97 (typical) |
-| Drain efficiency (%) (cw.de_pct) | at least 30 | 49.91 / 50.49 | 46.84 / 46.64 | 46.67 / 47.00 | 46.22 / 47.72 | 50.75 / 50.65 | 16.22 (fast_hot) / 16.64 (slow_cold) |
-| Global efficiency (%) (cw.ge_pct) | at least 10; 18 at typical as a stretch | 23.05 / 25.23 | 20.86 / 23.23 | 19.57 / 22.16 | 17.53 / 19.00 | 17.17 / 18.13 | 7.17 (fh_lc) / 8.13 (fh_lc) |
-| 2nd harmonic at the load (dBc) (cw.h2_dbc) | at most -30 | -50.57 / -50.16 | -41.23 / -40.96 | -40.38 / -41.20 | -40.35 / -41.11 | -41.24 / -40.72 | 10.35 (fast_hot) / 10.72 (fh_lc) |
-| 3rd harmonic at the load (dBc) (cw.h3_dbc) | at most -30 | -46.64 / -46.95 | -56.79 / -53.16 | -46.41 / -45.45 | -42.54 / -42.84 | -54.99 / -52.32 | 12.54 (fast_hot) / 12.84 (fast_hot) |
-| Largest of H4 to H10 at the load (dBc) (cw.h4_10_dbc) | at most -30 | -50.62 / -49.01 | -52.67 / -48.17 | -43.67 / -48.17 | -47.42 / -47.17 | -46.90 / -45.16 | 13.67 (sc_hc) / 15.16 (fh_lc) |
-| Supply power while on (uW) (cw.p_on_uw) | at most 150, typical | 54.93 / 51.25 | 45.26 / 41.96 | 43.36 / 40.07 | 70.86 / 66.81 | 65.55 / 61.86 | 95.07 / 98.75 (typical, where the row applies) |
-| VDD1 power (uW) (cw.p_vdd1_uw) |  | 29.57 / 25.64 | 25.10 / 21.06 | 25.18 / 21.17 | 43.98 / 40.21 | 43.38 / 39.71 |  |
-| VDD2 power (uW) (cw.p_vdd2_uw) |  | 25.37 / 25.61 | 20.15 / 20.90 | 18.18 / 18.90 | 26.87 / 26.60 | 22.18 / 22.15 |  |
-| Switch gate duty at VDD1/2 (%) (cw.duty_pct) | 35 to 45 | 41.86 / 41.74 | 41.85 / 41.97 | 41.90 / 42.11 | 40.59 / 40.42 | 40.61 / 40.31 | 3.10 (sc_hc) / 2.89 (sc_hc) |
-| Gate duty, carrier 3 dB low (%) (cw_weak.duty_pct) |  | 37.91 / 38.14 | 35.02 / 37.32 | 34.50 / 37.26 | 36.26 / 36.13 | 36.28 / 35.97 |  |
-| Drain voltage at switch turn-on (mV) (cw.drain_on_mv) |  | 166.0 / 136.1 | 78.29 / 46.78 | 172.4 / 162.3 | 227.5 / 195.6 | 90.49 / 46.34 |  |
-| 1-0-1 pattern, bits right (tx.bits_ok) | 3 | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 | all bits / all bits |
-| On/off carrier ratio (dB) (tx.on_off_db) | at least 40 | 64.77 / 170.0 | 56.97 / 152.4 | 62.47 / 151.8 | 64.17 / 185.3 | 57.75 / 184.1 | 16.97 (slow_cold) / 111.8 (sc_hc) |
-| VDD2 current in the off bit (% of on) (tx.idd2_off_pct) | at most 1 | 0.000349 / 0.000346 | 7.23e-07 / 7.06e-07 | 8.04e-07 / 7.8e-07 | 0.0243 / 0.0245 | 0.0254 / 0.0254 | 0.975 (fh_lc) / 0.975 (fh_lc) |
-| Peak VDD2 current from the first bit start (uA) (tx.peak_idd2_ua) | at most 1500 | 849.3 / 851.5 | 629.0 / 665.7 | 637.3 / 657.6 | 957.1 / 954.2 | 864.0 / 860.0 | 542.9 (fast_hot) / 545.8 (fast_hot) |
-| Receiver start-up (ns) (startup.ready_ns) | at most 2000 | 263.5 / 257.1 | 422.2 / 406.3 | 495.2 / 476.2 | 187.3 / 184.1 | 161.9 / 155.6 | 1505 (sc_hc) / 1524 (sc_hc) |
-| Peak VDD2 current after enable (uA) (startup.peak_idd2_ua) | at most 1500 | 628.7 / 637.9 | 570.8 / 592.6 | 521.2 / 536.2 | 659.7 / 662.7 | 631.8 / 655.3 | 840.3 (fast_hot) / 837.3 (fast_hot) |
-| VDD2 current without carrier (uA) (nocarrier.idd2_ua) | at most 1 | 0.000354 / 0.000354 | 6.14e-07 / 6.2e-07 | 6.15e-07 / 6.21e-07 | 0.0249 / 0.0249 | 0.0237 / 0.0237 | 0.975 (fast_hot) / 0.975 (fast_hot) |
-| Replica loop phase margin (deg), leaf schematic (rx_loop.phase_margin_deg) | at least 60 | 97.42 | 150.9 | 152.9 | 94.72 | 94.72 | 34.72 (fast_hot) |
-| Replica loop gain at 1 kHz (dB), leaf schematic (rx_loop.low_gain_db) |  | 21.56 | 6.43 | 6.43 | 23.01 | 23.01 |  |
-| Network, load transfer at 2f0 against f0 (dB) (network.h2_rel_db) | at most -30 | -45.92 / -45.34 | -35.87 / -35.23 | -36.81 / -37.79 | -36.77 / -37.75 | -35.89 / -35.25 | 5.87 (slow_cold) / 5.23 (slow_cold) |
-| Network, load transfer at 3f0 against f0 (dB) (network.h3_rel_db) | at most -30 | -34.68 / -33.29 | -34.55 / -25.53 | -35.62 / -34.60 | -35.60 / -34.59 | -34.57 / -25.59 | 4.55 (slow_cold) / missed by 4.47 (slow_cold, doc/failures/drain-third-harmonic-resonance.rst) |
-| Drain impedance at f0 (ohm) (network.z_f0_ohm) |  | 1657 / 1633 | 1802 / 1795 | 1848 / 1800 | 1849 / 1801 | 1800 / 1794 |  |
-| Drain impedance phase at f0 (deg) (network.z_f0_deg) |  | 23.36 / 24.79 | 25.53 / 27.58 | 21.22 / 23.25 | 21.28 / 23.29 | 25.57 / 27.58 |  |
-| Receiver VDD1 power (uW), leaf schematic (blocks.p_rx_uw) |  | 9.26 | 7.27 | 7.27 | 17.89 | 17.95 |  |
-| Driver VDD1 power (uW), leaf schematic (blocks.p_driver_uw) |  | 16.38 | 13.79 | 13.90 | 22.31 | 21.76 |  |
-| Model, total supply current over 1-0-1 against the transistors (%) (model.current_error_pct) | at most 10 | 0.078 |  0.41 |  | 0.17 |  | 9.59 (slow_cold) |
-| Model, output power in the first bit (dBm) (model.pout_dbm) | -22 to -18, our own | -18.98 | -20.29 |  | -19.06 |  | 0.98 (typical) |
-| Model, energy per bit over 64 pseudo-random bits (pJ) (model.energy_pj_per_bit) | at most 45 at typical, stretch | 28.71 | 23.61 |  | 40.10 |  | 16.29 (typical) |
-| Model, 99% occupied bandwidth of the pseudo-random sequence (MHz) (model.obw_mhz) |  | 28.97 | 27.59 |  | 24.98 |  |  |
+| Output power (dBm) (cw.pout_dbm) | -22 to -18 | -19.24 / -18.98 | -20.62 / -20.25 | -20.91 / -20.71 | -19.23 / -19.06 | -19.85 / -19.49 | 1.09 (sc_hc) |
+| Output power, carrier 3 dB low (dBm) (cw_weak.pout_dbm) | -22 to -18 | -19.39 / -19.1 | -21.19 / -20.91 | -21.67 / -21.1 | -19.43 / -19.23 | -19.96 / -19.55 | 0.33 (sc_hc) |
+| Drain efficiency (%) (cw.de_pct) | at least 30 | 46.63 / 49.91 | 43.79 / 46.84 | 43.7 / 46.67 | 42.95 / 46.22 | 46.64 / 50.75 | 12.95 (fast_hot) |
+| Global efficiency (%) (cw.ge_pct) | at least 10; 18 at typical as a stretch | 21.31 / 23.05 | 19.31 / 20.86 | 18.53 / 19.57 | 15.45 / 17.53 | 14.53 / 17.17 | 4.53 (fh_lc) |
+| 2nd harmonic at the load (dBc) (cw.h2_dbc) | at most -30 | -50.27 / -50.57 | -41.13 / -41.23 | -39.93 / -40.38 | -39.78 / -40.35 | -41.09 / -41.24 | 9.78 (fast_hot) |
+| 3rd harmonic at the load (dBc) (cw.h3_dbc) | at most -30 | -44.34 / -46.64 | -51.76 / -56.79 | -44.39 / -46.41 | -40.08 / -42.54 | -49.72 / -54.99 | 10.08 (fast_hot) |
+| Largest of H4 to H10 at the load (dBc) (cw.h4_10_dbc) | at most -30 | -48.79 / -50.62 | -55.5 / -52.67 | -48.11 / -43.67 | -43.57 / -47.42 | -45.5 / -46.9 | 13.57 (fast_hot) |
+| Supply power while on (uW) (cw.p_on_uw) | at most 150, typical | 55.92 / 54.93 | 44.94 / 45.26 | 43.73 / 43.36 | 77.37 / 70.86 | 71.27 / 65.55 | 94.08 (typical, where the row applies) |
+| VDD1 power (uW) (cw.p_vdd1_uw) |  | 30.36 / 29.57 | 25.12 / 25.1 | 25.19 / 25.18 | 49.54 / 43.98 | 49.06 / 43.38 |  |
+| VDD2 power (uW) (cw.p_vdd2_uw) |  | 25.56 / 25.37 | 19.82 / 20.15 | 18.54 / 18.18 | 27.83 / 26.87 | 22.21 / 22.18 |  |
+| Switch gate duty at VDD1/2 (%) (cw.duty_pct) | 35 to 45 | 41.17 / 41.86 | 41.23 / 41.85 | 40.87 / 41.9 | 39.94 / 40.59 | 40.31 / 40.61 | 3.77 (slow_cold) |
+| Gate duty, carrier 3 dB low (%) (cw_weak.duty_pct) |  | 37.06 / 37.91 | 33.59 / 35.02 | 30.65 / 34.5 | 35.44 / 36.26 | 35.99 / 36.28 |  |
+| Drain voltage at switch turn-on (mV) (cw.drain_on_mv) |  | 165.9 / 166 | 86.6 / 78.29 | 156.2 / 172.4 | 215.5 / 227.5 | 114.3 / 90.49 |  |
+| 1-0-1 pattern, bits right (tx.bits_ok) | 3 | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 | 3 / 3 | all bits |
+| On/off carrier ratio (dB) (tx.on_off_db) | at least 40 | 65.36 / 64.77 | 57.72 / 56.97 | 68.02 / 62.47 | 69.89 / 64.17 | 58.79 / 57.75 | 17.72 (slow_cold) |
+| VDD2 current in the off bit (% of on) (tx.idd2_off_pct) | at most 1 | 0.0003527 / 0.0003493 | 9.234e-07 / 7.231e-07 | 1.136e-06 / 8.035e-07 | 0.02348 / 0.02429 | 0.02536 / 0.02541 | 0.975 (fh_lc) |
+| Peak VDD2 current from the first bit start (uA) (tx.peak_idd2_ua) | at most 1500 | 898.9 / 849.3 | 667 / 629 | 667.4 / 637.3 | 1014 / 957.1 | 925 / 864 | 486 (fast_hot) |
+| Receiver start-up (ns) (startup.ready_ns) | at most 2000 | 257.1 / 263.5 | 377.8 / 422.2 | 441.3 / 495.2 | 184.1 / 187.3 | 158.7 / 161.9 | 1559 (sc_hc) |
+| Peak VDD2 current after enable (uA) (startup.peak_idd2_ua) | at most 1500 | 669.5 / 628.7 | 604.7 / 570.8 | 556.9 / 521.2 | 707.9 / 659.7 | 670.7 / 631.8 | 792 (fast_hot) |
+| VDD2 current without carrier (uA) (nocarrier.idd2_ua) | at most 1 | 0.0003541 / 0.0003544 | 3.405e-07 / 6.142e-07 | 3.41e-07 / 6.147e-07 | 0.02486 / 0.02486 | 0.02373 / 0.02373 | 0.975 (fast_hot) |
+| Replica loop phase margin (deg), leaf schematic (rx_loop.phase_margin_deg) | at least 60 | 93.18 / 97.42 | 120.2 / 150.9 | 120.2 / 152.9 | 91.74 / 94.72 | 91.74 / 94.72 | 31.74 (fast_hot) |
+| Replica loop gain at 1 kHz (dB), leaf schematic (rx_loop.low_gain_db) |  | 25.35 / 21.56 | 12.09 / 6.429 | 12.09 / 6.429 | 25.36 / 23.01 | 25.36 / 23.01 |  |
+| Network, load transfer at 2f0 against f0 (dB) (network.h2_rel_db) | at most -30 | -46.15 / -45.92 | -36.6 / -35.87 | -36.49 / -36.81 | -36.32 / -36.77 | -36.71 / -35.89 | 6.32 (fast_hot) |
+| Network, load transfer at 3f0 against f0 (dB) (network.h3_rel_db) | at most -30 | -35.22 / -34.68 | -36.24 / -34.55 | -34.5 / -35.62 | -34.69 / -35.6 | -37.29 / -34.57 | 4.50 (sc_hc) |
+| Drain impedance at f0 (ohm) (network.z_f0_ohm) |  | 1652 / 1657 | 1793 / 1802 | 1796 / 1848 | 1805 / 1849 | 1797 / 1800 |  |
+| Drain impedance phase at f0 (deg) (network.z_f0_deg) |  | 25.31 / 23.36 | 29.46 / 25.53 | 23.33 / 21.22 | 22.94 / 21.28 | 29 / 25.57 |  |
+| Receiver VDD1 power (uW), leaf schematic (blocks.p_rx_uw) |  | 10.05 / 9.257 | 7.361 / 7.267 | 7.353 / 7.27 | 23.43 / 17.89 | 23.39 / 17.95 |  |
+| Driver VDD1 power (uW), leaf schematic (blocks.p_driver_uw) |  | 16.3 / 16.38 | 13.71 / 13.79 | 13.81 / 13.9 | 22.25 / 22.31 | 21.8 / 21.76 |  |
+| Model, total supply current over 1-0-1 against the transistors (%) (model.current_error_pct) | at most 10 | 0.107 / 0.078 | 0.356 / 0.41 |  | 0.178 / 0.17 |  | 9.64 (slow_cold) |
+| Model, output power in the first bit (dBm) (model.pout_dbm) | -22 to -18, our own | -19.25 / -18.98 | -20.65 / -20.29 |  | -19.23 / -19.06 |  | 1.23 (fast_hot) |
+| Model, energy per bit over 64 pseudo-random bits (pJ) (model.energy_pj_per_bit) | at most 45 at typical, stretch | 29.67 / 28.71 | 23.60 / 23.61 |  | 46.18 / 40.10 |  | 15.33 (typical, where the row applies) |
+| Model, 99% occupied bandwidth of the pseudo-random sequence (MHz) (model.obw_mhz) |  | 28.58 / 28.97 | 27.08 / 27.59 |  | 24.98 / 24.98 |  |  |
 
-Over ten fixed-seed mismatch samples (`signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2`, extracted core first, schematic second):
+The package costs 3.3 to 4.1 points of drain efficiency and 0.2 to 0.4 dB of output power at every corner; with the coils of attempt P3, scaling every ESD pair down to 1% of its size gave back about 5 points at fast_hot (runs/package.md), so the pairs' capacitance and loss take most of it. The package raises H3 by 2 to 5 dB and H4 to H10 at fast_hot by 3.9 dB, all still 9.8 dB or more under their rows, and the on/off ratio is 0.6 to 5.7 dB higher than without it. Global efficiency at the fast corners fell by 2.1 and 2.6 points, from the lower drain efficiency and from 5.6 uW more of VDD1 power. Most of that power is the receiver's replica, now two units with their own header and footer (blocks.p_rx_uw 23.4 against 17.9 uW at fast_hot); the same change raised the replica loop's gain at slow_cold from 6.4 to 12.1 dB and took its phase margin from 151 to 120 degrees. With the carrier 3 dB low, output power at slow_cold_high_cap keeps only 0.33 dB from -22 dBm, against 0.90 dB before, and the gate duty there falls to 30.65%.
+
+Over ten fixed-seed mismatch samples (`signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2 --out build/signoff/p_cwmm_CORNER`, in the package first, runs/figures/package/cwmm_CORNER.txt, and without it second, runs/figures/extracted):
 
 | Corner | cw.duty_pct (row 35 to 45%) | cw.pout_dbm (row -22 to -18) | cw.de_pct (row at least 30%) | cw.ge_pct (row at least 10%) |
 |---|---|---|---|---|
-| typical | 41.11 to 42.93 / 40.77 to 42.40 | -19.01 to -18.94 / -18.92 to -18.87 | 49.40 to 50.15 / 50.26 to 50.67 | 22.98 to 23.11 / 25.16 to 25.31 |
-| slow_cold | 40.30 to 44.18 / 39.97 to 43.43 | -20.33 to -20.18 / -20.20 to -20.09 | 46.38 to 47.14 / 46.02 to 46.87 | 20.62 to 21.04 / 22.95 to 23.30 |
-| slow_cold_high_cap | 40.22 to 44.34 / 39.95 to 43.66 | -20.80 to -20.61 / -20.62 to -20.46 | 46.19 to 46.70 / 46.74 to 47.06 | 19.36 to 19.73 / 21.93 to 22.24 |
+| typical | 39.91 to 41.95 / 41.11 to 42.93 | -19.30 to -19.21 / -19.01 to -18.94 | 46.22 to 47.12 / 49.40 to 50.15 | 21.19 to 21.39 / 22.98 to 23.11 |
+| slow_cold | 38.73 to 42.25 / 40.30 to 44.18 | -20.75 to -20.58 / -20.33 to -20.18 | 43.23 to 43.91 / 46.38 to 47.14 | 18.97 to 19.39 / 20.62 to 21.04 |
+| slow_cold_high_cap | 38.25 to 41.96 / 40.22 to 44.34 | -21.08 to -20.86 / -20.80 to -20.61 | 43.58 to 43.75 / 46.19 to 46.70 | 18.19 to 18.63 / 19.36 to 19.73 |
 
-The closest approach to any row over the samples is the gate duty at slow_cold_high_cap, 0.66 points under 45% on the extracted core (sigma 1.45 points there). The mismatch spreads the other figures little: output power by at most 0.19 dB.
+In the package the duty's spread over the samples is 1.2 points (sigma) at the slow corners, as before, but it is centred lower: the closest approach to its row is 2.75 points under 45% (slow_cold) against 0.66 points before. Mismatch moves output power by at most 0.22 dB.
 
-Design aims that are not rows, at every corner and over the samples, on the extracted core: output power at least 0.5 dB inside both edges of its window (met: 0.94 dB from -18 at typical over the samples and 1.20 dB from -22 at slow_cold_high_cap), drain efficiency at least 33% (met: 46.19% at least) and global efficiency at least 12% (met: 17.17% at least, at fast_hot_low_cap). With the carrier 3 dB low the output power keeps 0.90 dB from -22 dBm at slow_cold_high_cap.
+Design aims that are not rows, at every corner and over the samples, on the extracted core in its package (the tables above):
 
-Against the schematic, the wiring of the drawn core costs up to 0.19 dB of output power, 3.7 to 4.0 uW of VDD1 and 1.0 to 2.6 points of global efficiency. With the carrier 3 dB low it costs the gate 2.3 to 2.8 points of duty and 0.4 to 0.5 dB at the slow corners, because x1 still carries 7.6 fF of wiring (doc/failures/signal-drain-wiring.rst). The on/off ratio falls from over 150 dB on the schematic to 57 to 65 dB on the extracted core, where the carrier couples through the core's wiring to out during the off bit. The network's third-harmonic row is met on the extracted core with 4.55 dB of margin and missed on the schematic at slow_cold and fast_hot_low_cap, where the drain without its wiring comes to a parallel resonance just above 3f0 (doc/failures/drain-third-harmonic-resonance.rst). The rows run on the extracted core.
+| Aim | Least margin | Where | Met |
+|---|---|---|---|
+| output power at least 0.5 dB inside both edges of -22 to -18 dBm | 0.92 dB (-21.08 dBm) from -22, 1.21 dB (-19.21 dBm) from -18 | slow_cold_high_cap sample; typical sample | yes |
+| drain efficiency at least 33% | 42.95% | fast_hot | yes |
+| global efficiency at least 12% | 14.53% | fast_hot_low_cap | yes |
+| on/off ratio at least 46 dB | 57.72 dB | slow_cold | yes |
+| every harmonic to 10f0 at or below -36 dBc | -39.54 dBc (H2) | slow_cold_high_cap sample | yes |
+| gate duty at least 1.5 points inside 35 to 45% over the samples (36.5 to 43.5%) | 38.25% and 42.25% | slow_cold_high_cap and slow_cold samples | yes |
+
+The aims do not name the weak carrier. With the carrier 3 dB low, output power keeps 0.33 dB from -22 dBm at slow_cold_high_cap, and the carrier margin there is 3.10 dB (below).
 
 The crossings outside the locked corners are in doc/design_review.rst and runs/crossings.
 
-The model rows come from the model bench (`signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/model_CORNER`, printed lines in runs/figures/model), at the three corners of model_supply_current. It fits the Verilog-A model to seven cw runs of the extracted stage at the corner, runs the 1-0-1 pattern on the transistors and on the model, and then 64 pseudo-random bits on the model alone. The model's mean supply current over the pattern lies within 0.5% of the transistors' at each corner, and it runs the pattern about 250 times faster. The [datasheet](doc/datasheet.md) gathers every row's figures with their runs, the model's spectrum and envelope, and the pins, passives and layout size.
+The model rows come from the model bench (`signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/p_model_CORNER`, printed lines in runs/figures/package/model_CORNER.txt, and in runs/figures/model without the package), at the three corners of model_supply_current. It fits the Verilog-A model to seven cw runs of the extracted stage in its package at the corner, runs the 1-0-1 pattern on the transistors and on the model, and then 64 pseudo-random bits on the model alone. The model's mean supply current lies within 0.4% of the transistors' at each corner, and it runs the pattern 276 to 351 times faster. The bench runs its eight transistor decks two at a time. The [datasheet](doc/datasheet.md) gathers every row's figures with their runs, the model's spectrum and envelope, and the pins, package, passives and layout size.
 
 ## Output power against VDD2
 
-`make steps` runs the cw bench at typical on the extracted core with VDD2 at 0.15, 0.20, 0.25, 0.30 and 0.35 V (`signoff sim ... --at vdd2=LEVEL`), and keeps the printed lines in runs/vdd2-steps. Output power goes from -23.40 to -16.06 dBm and follows VDD2 squared, as equation (1) of Iguchi et al. (section II) has it, within 0.02 dB. Drain efficiency stays at 49.7 to 50.0%. The model fitted at typical, evaluated at the same levels by model/steps.tcl, lies within 0.01 dB of the extracted core's output power at every level, although its fit spans only 0.225 to 0.275 V. runs/vdd2-steps.md holds the table and doc/vdd2_steps.png the plot. This is the groundwork for an integrated output-power step.
+`make steps` runs the cw bench at typical on the extracted core with VDD2 at 0.15, 0.20, 0.25, 0.30 and 0.35 V (`signoff sim ... --at vdd2=LEVEL`), and keeps the printed lines in runs/vdd2-steps. Output power goes from -23.40 to -16.06 dBm and follows VDD2 squared, as equation (1) of Iguchi et al. (section II) has it, within 0.02 dB. Drain efficiency stays at 49.7 to 50.0%. The model fitted at typical, evaluated at the same levels by model/steps.tcl, lies within 0.01 dB of the extracted core's output power at every level, although its fit spans only 0.225 to 0.275 V. runs/vdd2-steps.md holds the table and doc/vdd2_steps.png the plot. These runs are of commit 4287ae8's circuits and layout, before the package, and were not repeated with it. This is the groundwork for an integrated output-power step.
 
 ## Carrier margin
 
-`make margin` finds how far below -10 dBm available the carrier can fall before the output power leaves its -22 to -18 dBm window. At each corner margin/carrier_margin.tcl runs the carrier_level deck, which is the cw deck with the carrier level as the parameter carrier_db, through `signoff sim margin/stadua_margin.toml carrier_level --at carrier_db=LEVEL`. It steps down 3 dB at a time from the nominal level and then bisects to 0.1 dB. A level at which the switch stops, and cw's measurement fails, counts as outside. Each step is kept in runs/carrier-margin/CORNER.txt, and runs/replica.md holds the results.
+`make margin` finds how far below -10 dBm available the carrier can fall before the output power leaves its -22 to -18 dBm window. At each corner margin/carrier_margin.tcl runs the carrier_level deck, which is the cw deck with the carrier level as the parameter carrier_db, through `signoff sim margin/stadua_margin.toml carrier_level --at carrier_db=LEVEL`. It steps down 3 dB at a time from the nominal level and then bisects to 0.1 dB. A level at which the switch stops, and cw's measurement fails, counts as outside. Each step is kept in runs/carrier-margin/CORNER.txt, on the stage in its package on the circuits and layout of commit f450559.
+
+| Corner | Carrier margin (dB) | Lowest level inside (dBm available) | Output power (dBm) and gate duty there | Next level down (dBm available) | Output power (dBm) and gate duty there |
+|---|---|---|---|---|---|
+| typical | 7.04 | -17.04 | -21.43, 20.09% | -17.13 | -22.09, 18.31% |
+| slow_cold | 3.29 | -13.29 | -21.83, 30.88% | -13.38 | -22.44, 29.35% |
+| slow_cold_high_cap | 3.10 | -13.10 | -22.00, 29.03% | -13.19 | -22.97, 26.44% |
+| fast_hot | 8.25 | -18.25 | -21.54, 14.6% | -18.34 | -22.04, 13.14% |
+| fast_hot_low_cap | 8.07 | -18.07 | -21.77, 19.25% | -18.16 | -22.06, 18.47% |
+
+At every corner the output power leaves its window at the bottom edge. `make margin` also writes runs/carrier-margin/summary.txt.
+
+The output_power_weak_carrier row holds the window with the carrier 3 dB low, so it says only that the edge lies beyond 3 dB. At slow_cold_high_cap it lies 0.10 dB beyond. There the pad swings 548 mV at the nominal level, near the least of the five corners (545 mV at fast_hot, 585 mV at typical; runs/figures/package/pad.txt), and the slow devices turn a smaller swing into a much shorter pulse: the gate duty falls by 10.2 points for the 3 dB, against 4.1 points at typical and 4.5 at fast_hot (cw against cw_weak), and output power follows the duty.
 
 ## Layout
 
 ![stadua_core as drawn](doc/stadua_core_layout.png)
 
-The core is drawn by layout/stadua_core.py from the kit's PCells. `make layout` writes build/layout/stadua_core.gds, which is never committed. The core measures 117.5 by 164.5 um (19,327 um2), the bounding box of the GDS that `make layout` writes from commit 4287ae8's script, read with KLayout's module.
+The core is drawn by layout/stadua_core.py from the kit's PCells. `make layout` writes build/layout/stadua_core.gds and its LEF abstract build/layout/stadua_core.lef, neither of which is committed. The core measures 119.6 by 164.5 um (19,669 um2), the bounding box of the GDS that `make layout` writes from this tree, read with KLayout's module; `signoff run signoff/stadua_core.toml` prints the same area.
 
 The receiver, OOK gate and driver share one row along the bottom edge. The NMOS devices sit on the vss rail, the PMOS devices hang from the vdd1 rail, and their nets run on seven Metal3 tracks in between. Each NMOS shares a column with the PMOS listed after it in the script's tables, for example the two devices of an inverter. NMOS pins drop to their tracks on Metal2 and PMOS pins on Metal4, so the two devices of a column never meet on one metal. The script uses the schematic's net names, except that the receiver's and the OOK gate's inner en_b are kept apart as rx.en_b and ook.en_b.
 
-In the receiver, the replica and the two signal devices form one array of unit fingers in one orientation, with the replica in the middle and a dummy finger at each end. Each of the three is two unit fingers about one shared drain, which keeps x1's wiring light. The divider is one array of 0.5 um rhigh segments at a 1.4 um pitch just above the row, with XRC, XRA and XRB side by side. XRA lies over a gap in the row left of the array, so trip and inp drop from its two ends straight into the channel, and cfoot comes down just left of trip. The signal inverter's footer stands in that gap, with its gate strapped up to vdd1 on Metal1 and its drain joined to the signal NMOS by a Metal2 bar under the row. XCIN sits at the left end of the row and reaches the inp track on Metal5.
+In the receiver, the replica and the two signal devices form one array of unit fingers in one orientation, with the replica in the middle and a dummy finger at each end. Each is built of two unit fingers about one shared drain, the replica one such pair (two units) and each signal device one pair (four units in all), which keeps x1's wiring light. Replica and signal units have the same header and footer share. The divider is one array of 0.5 um rhigh segments at a 1.4 um pitch just above the row, with XRC, XRA and XRB side by side. XCIN sits at the left end of the row and reaches the inp track on Metal5.
 
-The switch's two halves are mirrored in one row right of the driver, inside a ring of substrate ties, with the gate strap fed from both ends. XCDC stands right of the switch, with XC3 and XCT above it. XCDEC1 lies above the row, right of the divider. XCPAD, XCDEC2 and XCH3A under XCH3B form the next row. out is a TopMetal1 bus between that row and the top one (XC1 and the two halves of XC2), with a strap down the right edge to XC3. The carrier runs up the left edge from XCIN to XCPAD on TopMetal1. Every device, resistor and capacitor is a table at the top of the script, and a new net needs a track in TRACKS.
+The switch's two halves are mirrored in one row right of the driver, inside a ring of substrate ties. Their sources drop straight into a Metal1 plate on the vss rail, and their drains rise into a plate on Metal1 to Metal5 (364 vias on each of Via1 to Via4, 84 TopVia1s) under a TopMetal1 plate that runs on to XCDC. The script writes its resistance estimate beside each strap: 0.035 ohm for the sources and 0.17 ohm for the drains, from the sheet resistances and via resistances of the SG13G2 Process Specification (2.13, 2.14), since the extraction here is of capacitance only (runs/layout-package.md). The gate is one poly bar under both halves, fed from both ends, about 50 ohm at the middle fingers by the same estimate. XCDC stands right of the switch, with XC3 and XCT above it. XCDEC1 lies above the row, right of the divider. XCPAD, XCDEC2 and XCH3A under XCH3B form the next row. out is a TopMetal1 bus between that row and the top one (XC1 and the two halves of XC2), with a strap down the right edge to XC3. The carrier runs up the left edge from XCIN to XCPAD on TopMetal1, and XCPAD's bottom plate (vss_carrier) is reached on Metal5 from the core's left edge. Every device, resistor and capacitor is a table at the top of the script, and a new net needs a track in TRACKS.
 
 Every port is labelled in the top cell, and so are three inner nets that benches probe.
 
 | Net | Label |
 |---|---|
-| vdd1, vss | Metal1 rails of the row |
+| vdd1 | Metal1 rail of the row |
+| vss | Metal1 rail under the switch |
 | carrier | TopMetal1, top plate of XCPAD |
+| vss_carrier | Metal5, bottom plate of XCPAD |
 | data, en, drv_in, rx_out | Metal3 tracks |
-| gate | Metal1 gate strap of the switch |
+| gate | Metal1 at the gate bar's feed |
 | drain, trap, out | TopMetal1 |
 | h2, h3 | Metal5, between the bottom plates of the two halves of XC2 and of XCH3 |
 
-signoff/stadua_core.toml judges the drawn core on its own: DRC, LVS, capacitance extraction, the switch gate duty from benches/core.sp on the extracted netlist, and a planted fault. The fault removes the Via3 that joins the transmission gate's PMOS to the rx_out track, and LVS must catch it.
+The LEF abstract gives the core's size, each pin on its own net's metal (the shapes above, with vss_carrier as a GROUND pin and the coil pins as ANALOG), and every other piece of metal on Metal1 to TopMetal1 as obstructions. signoff/stadua_core.toml lists it, and signoff's lef check judges it against the layout (3 of 3 items passed in `signoff run signoff/stadua_core.toml`).
+
+signoff/stadua_core.toml judges the drawn core on its own: DRC, LVS, capacitance extraction, the LEF, the switch gate duty from benches/core.sp on the extracted netlist, and a planted fault. The fault removes the Via3 that joins the transmission gate's PMOS to the rx_out track, and LVS must catch it.
 
 | Figure | Row | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Switch gate duty, extracted core (core.duty_pct) | 35 to 45% | 41.86 | 41.85 | 40.59 |
-| Switch gate duty, schematic | | 41.74 | 41.96 | 40.42 |
+| Switch gate duty, extracted core (core.duty_pct) | 35 to 45% | 41.17 | 41.22 | 39.94 |
+| Switch gate duty, schematic | | 41.18 | 41.47 | 39.88 |
 
-These are from `signoff sim signoff/stadua_core.toml core --corner CORNER --samples 0`, with `--schematic` for the second line (runs/layout-core.md, layout 7). The extracted wiring puts 7.6 fF on x1, 4.1 fF on x2, 7.1 fF on rx_out, 12.0 fF on inp and 5.6 fF on trip.
+These are from `signoff sim signoff/stadua_core.toml core --corner CORNER --samples 0 --out build/signoff/p_core_CORNER`, with `--schematic` for the second line (runs/figures/package/core_CORNER.txt). benches/core.sp runs the whole stage in its package, as cw does, with the core that the configuration extracts.
 
 signoff/stadua.toml lists stadua_core with its layout and parasitics = "c", so every deck that includes the core runs on the extracted netlist, the 1-0-1 pattern included. The leaf cells are listed beside it, because rx_loop and blocks rewrite the leaf cells' netlists. Those two benches run on the leaf schematics, since the extracted core holds no leaf subcircuits, and each prints a line that says so. The startup and nocarrier benches save the receiver's input under both its schematic name (xtx.xcore.xrx.inp) and its extracted one (xtx.xcore.xrx_inp), and their measurements take the one that the run holds.
 
-Three planted faults are run by `signoff run`: the layout fault above, in signoff/stadua_core.toml, and two circuit faults in signoff/stadua.toml. One is tests/faults/weak_driver_pulldown.patch, a driver whose output NMOS is drawn at a tenth of its width in the schematic and the layout table. The switch gate then falls slowly and the switch stays on for most of the period, so the drain_efficiency row of the cw bench must fail; when the patch was first tried at typical (commit efaecd1), the faulty copy gave 22.6% drain efficiency at a gate duty of 68%. The other, tests/faults/oversized_dc_block.patch, draws the drain's DC block C_dc with the plate of a C_2 half (1.55 pF for 0.62 pF), which pulls the drain's load down to about 400 ohm (network bench at typical) and raises the output power. The model, fitted to that stage, must then fail model_output_power. At slow_cold, where the margin is least, the faulty copy gave -17.11 dBm on the model (runs/second-fault.md).
+Three planted faults are run by `signoff run`: the layout fault above, in signoff/stadua_core.toml, and two circuit faults in signoff/stadua.toml. One is tests/faults/weak_driver_pulldown.patch, a driver whose output NMOS is drawn at a tenth of its width in the schematic and the layout table. The switch gate then falls slowly and the switch stays on for most of the period, so the drain_efficiency row of the cw bench must fail; when the patch was first tried at typical (commit efaecd1), the faulty copy gave 22.6% drain efficiency at a gate duty of 68%. The other, tests/faults/oversized_dc_block.patch, draws the drain's DC block C_dc with the plate of a C_2 half (1.55 pF for 0.62 pF), which pulls the drain's load down to about 400 ohm (network bench at typical, before the package) and raises the output power. The model, fitted to that stage, must then fail model_output_power. At slow_cold, where the margin was least, the faulty copy gave -17.11 dBm on the model before the package (runs/second-fault.md); `signoff run` applies both patches to copies of this tree.
 
 ## Set-up
 
-Two commands do all of the set-up on a machine with the tools below.
+Two commands do all of the set-up on a machine with the tools below: `make sim` runs the whole stage at typical, and `make test` passes the tests.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole stage at the typical corner, the model bench included |
-| `make layout` | draws the core into build/layout/stadua_core.gds |
+| `make layout` | draws the core into build/layout/stadua_core.gds and writes its LEF, build/layout/stadua_core.lef |
 | `make model` | compiles model/stadua_tx.va with OpenVAF into build/model/stadua_tx.osdi |
-| `make test` | draws the core, compiles the model, runs the measurement tests, `signoff run` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
+| `make test` | draws the core, compiles the model, runs the measurement tests, `signoff run -j 5` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
 | `make picture` | redraws doc/stadua_core_layout.png from the layout |
 | `make steps` | runs the cw bench at typical at five VDD2 levels, two at a time, then the model bench at typical and the fitted model at the same levels, into runs/vdd2-steps (not part of CI) |
 | `make margin` | finds at each of the five corners how far the carrier can fall below -10 dBm before output power leaves its window, two corners at a time, into runs/carrier-margin (not part of CI) |
+| `make crossings` | runs cw, startup and network at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, one after another, into runs/crossings (not part of CI) |
 | `make plots` | installs gnuplot-nox when gnuplot is missing and redraws doc/vdd2_steps.png; `MODEL_RUN=FOLDER` adds the model bench's envelope and spectrum |
 
-`make crossings` runs the benches at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, and keeps the output under runs/crossings. CI (.ci/run) installs what it needs from Debian and then runs `make test`.
+CI (.ci/run) installs what it needs from Debian and then runs `make test`. The model bench runs two ngspice processes at a time, while signoff counts it as one core; `make test` therefore gives `signoff run` 5 cores, so that the model's three corners side by side (six processes) and two other benches make at most 8 ngspice processes.
 
 ### Tools
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: it runs every bench at every corner and holds each figure to the specification |
+| `signoff` | the project's sign-off: it runs every bench at every corner and holds each figure to the specification; the machine provides it, and it is needed |
 | ngspice 45 with the kit's OSDI models | simulation |
 | OpenVAF | compiling the Verilog-A model; it has no Debian package, so CI stops when it is missing |
 | tclsh 8.6 with tcltest | measurements and their tests |
-| IHP SG13G2 kit under $PDK_ROOT | devices, corner models and layout PCells |
-| Python with KLayout's module ($PYTHON_EXE) | drawing the core and its picture |
+| IHP SG13G2 kit under $PDK_ROOT | devices, ESD diodes, corner models and layout PCells |
+| Python with KLayout's module ($PYTHON_EXE) | drawing the core, its LEF and its picture |
 | gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
@@ -162,13 +225,13 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block: stadua_rx, stadua_ook, stadua_driver, stadua_switch, stadua_core, stadua_tx and the coil model |
-| benches/ | ngspice testbenches (cw, cw_weak, carrier_level, tx, startup, nocarrier, network), and the command benches rx_loop, blocks and model |
+| circuits/ | one SPICE subcircuit a block: stadua_rx, stadua_ook, stadua_driver, stadua_switch, stadua_core, stadua_tx (the core in its package, with the coils), the pad and bond models (pad.spice) and the coil model |
+| benches/ | ngspice testbenches (cw, cw_weak, carrier_level, tx, startup, nocarrier, network, core), and the command benches rx_loop, blocks and model |
 | model/ | the Verilog-A model of the stage, its fit (fit.tcl) and the VDD2 steps on it (steps.tcl) |
-| meas/ | Tcl measurements run after each bench |
+| meas/ | Tcl measurements run after each bench, and meas/pad.tcl for the carrier pad |
 | tests/ | tests of the measurements (`tclsh tests/all.tcl`), and the planted layout and circuit faults in tests/faults |
 | signoff/ | the configurations of the stage and of the drawn core, the locked limits and the open items |
 | crossings/ | the configuration of the crossing runs |
 | margin/ | the configuration of the carrier-level deck and the carrier-margin search (carrier_margin.tcl) |
 | doc/ | the datasheet and its plots (doc/plots.tcl), the design review table, notes on design failures and the picture of the layout |
-| runs/ | records of design attempts |
+| runs/ | records of design attempts, and in runs/figures the printed lines that the tables here copy |

@@ -1,5 +1,10 @@
 # Package in the stage
 
+The figures in this record are of the package branch (commit f62fa8e's tree and its scratch
+copies), before the receiver's replica was redrawn, before the pad metal reached vss through the
+substrate's resistance (commit 17e73ba), and before the merge. The figures of the
+merged stage in its package are in runs/figures/package, and the README gives them.
+
 stadua_tx puts the core in its package. Every signal pad carries the kit's ESD pair (diodevss_2kv to vss and diodevdd_2kv to vdd1, which signoff's header loads through cornerDIO.lib), 50 fF of pad metal and a bond wire. The vdd1 pad and the four vss pads carry a bond each, and XCPAD's bottom plate (vss_carrier) has a pad and bond of its own with the ESD pair of a signal pad. Board ground is the bench's node 0, where the coils, the load and the sources return. The off-chip coils were retuned for the package. No on-chip capacitor changed.
 
 | Part | Value | Reason |

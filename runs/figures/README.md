@@ -1,8 +1,19 @@
-# Printed figures of the last design at the locked corners
+# Printed figures of the design at the locked corners
 
-Each file is the output of one `signoff sim` command, one bench at one corner, on the
-circuits and layout of commit 4287ae8 (layout 7 of runs/layout-core.md). The file's name is
-BENCH_CORNER.txt; cwmm_CORNER.txt is cw with ten mismatch samples.
+Each file is the output of one `signoff sim` command, one bench at one corner. The file's name
+is BENCH_CORNER.txt; cwmm_CORNER.txt is cw with ten mismatch samples.
+
+package/ holds the stage in its package (circuits/pad.spice), on the circuits and layout of
+commit f450559: `signoff sim signoff/stadua.toml BENCH --corner CORNER --samples 0 --out
+build/signoff/p_BENCH_CORNER`, the mismatch runs with `--samples 10 -j 2 --out
+build/signoff/p_cwmm_CORNER`, model_CORNER.txt from the model bench with the fit's shunt option
+(doc/failures/fit-operating-point.rst), core_CORNER.txt from `signoff sim
+signoff/stadua_core.toml core` with the schematic's line below it, and pad.txt from
+meas/pad.tcl (its head names the runs). rx_loop and blocks run on the leaf schematics. These are
+the figures that the README and the datasheet give first.
+
+The other folders hold the stage before the package, on the circuits and layout of commit
+4287ae8 (layout 7 of runs/layout-core.md):
 
 | Folder | Command |
 |---|---|
