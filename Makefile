@@ -42,16 +42,12 @@ doc/stadua_core_layout.png: $(GDS) layout/plot.py
 
 # measurement tests, then every configuration, then what is still open. Every
 # configuration runs even when an earlier one fails, and any failure fails the target.
-# signoff counts the model bench as one core, but it runs two ngspice processes
-# (model/fit.tcl, lanes), so 5 cores keep 8 at most: 3 model corners x 2 + 2.
-SIGNOFF_CORES ?= 5
-
 test: layout model
 	tclsh tests/all.tcl
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(SIGNOFF_CORES) || status=1; \
+		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \

@@ -43,10 +43,10 @@ namespace eval fit {
     variable quantities {a_on idd1_on idd2_on idd1_off idd2_off}
     variable axes {dvdd1 dvdd2 dpin}
 
-    # The runs are independent and run two at a time. signoff counts a command bench as one
-    # core, so the Makefile gives `signoff run` 5 cores: with the model's three corners side
-    # by side, 3 x 2 + 2 others make 8 ngspice processes at most (doc/failures/model-bench-ci-time.rst).
-    variable lanes 2
+    # The runs are independent, but signoff counts a command bench as one core, so they run
+    # one after another to keep the machine at no more ngspice processes than cores. Two at a
+    # time with signoff on 5 cores made CI slower (doc/failures/model-bench-ci-time.rst).
+    variable lanes 1
 
     variable card_file stadua_fit.mod
     variable model_name stadua_fit

@@ -24,11 +24,21 @@ run about 70 s, the 1-0-1 pattern about 305 s at slow_cold), and the model bench
 one after another took about 16 minutes a corner. The clean-clone CI of commit f450559 took
 2723 s: 1599 s for the spec check, whose model corners start only after the mismatch runs,
 and 979 s for the faults, where the oversized_dc_block fault runs the model bench again at
-three corners.
+three corners. Its model bench at typical stopped on a singular-matrix warning after all its
+runs (fit-operating-point.rst), so the time is that of a whole run.
 
-The bench now runs its transistor decks two at a time (fit::lanes is 2), and `make test`
-gives `signoff run` 5 cores (SIGNOFF_CORES in the Makefile). signoff counts the model bench as
-one core, so at most three model corners of two processes each and two other benches run side
-by side: 8 ngspice processes. A model corner then takes about 10 minutes. Its transistor work
-is about 15 CPU-minutes a corner, six corners in all with the fault, about half of the whole
-CI's simulation.
+Two at a time with `signoff run -j 5` was tried next, since signoff counts the model bench as
+one core and three model corners of two processes each and two other benches then make 8
+ngspice processes. A model corner took about 10 minutes, but the clean-clone CI of commit
+bd12c6b took 2911 s: 1718 s for spec, whose first twenty minutes ran single-process benches on
+5 of the 8 cores before the model corners began, and 1050 s for the faults, where signoff
+started the faulted model's third corner only after the first two had ended. The runs went
+back to one after another, with signoff on all 8 cores.
+
+A model corner costs about 15 CPU-minutes of transistor runs (the 1-0-1 pattern about 5, each
+of the seven fit decks about 1.4), six corners with the planted fault, about half of all the
+simulation that CI makes. That is about 195 CPU-minutes in all, which spread perfectly over 8 cores,
+with the build, the tests and the drawn core's configuration, would still take about 27
+minutes. Under 30 minutes would need a model bench with fewer or shorter transistor runs (for
+example the fit's points in fewer decks), which would also change what the fit checks; that
+has not been done.

@@ -45,7 +45,7 @@ circuits/pad.spice models the pads and bonds, and stadua_tx puts the core in tha
 | vdd1 | the core's vdd1 | pad metal, substrate resistance, bond (`supply_pad`) |
 | vss, four bonds | the core's vss | bond each; with one, the VDD1 decoupling and the vdd1 and vss bonds resonate near 5f0 and H5 reached -27.5 dBc at fast_hot_low_cap (doc/failures/ground-bond-resonance.rst) |
 
-C_pad's carrier current (about 3 mA) returns on the vss_carrier bond, apart from the switch's ground. Through the core's shared vss bond it put enough carrier on vss for an on/off ratio of 34.4 dB at typical, against the locked 40 dB (runs/package-grounds.md). XCPAD's bottom plate is Metal5 and taps no substrate, so vss_carrier is a net of its own in LVS; a receiver on a ground of its own would have shared the substrate with the switch's and extracted as one net.
+C_pad's carrier current (about 3 mA) returns on the vss_carrier bond, apart from the switch's ground. Through the core's shared vss bond it put enough carrier on vss for an on/off ratio of 34.4 dB at typical on the schematic with the coils not yet retuned, against the locked 40 dB (runs/package-grounds.md); on the extracted core with the kept coils and four vss bonds, the shared return gave 41.91 dB at slow_cold against 57.66 dB with its own bond (runs/package.md, "Carrier ground"). XCPAD's bottom plate is Metal5 and taps no substrate, so vss_carrier is a net of its own in LVS; a receiver on a ground of its own would have shared the substrate with the switch's and extracted as one net.
 
 The coils were retuned for the package (runs/package.md, "Kept coils"):
 
@@ -100,7 +100,7 @@ Each cell gives the figure of the extracted core in its package first, and of th
 | Model, energy per bit over 64 pseudo-random bits (pJ) (model.energy_pj_per_bit) | at most 45 at typical, stretch | 29.67 / 28.71 | 23.60 / 23.61 |  | 46.18 / 40.10 |  | 15.33 (typical, where the row applies) |
 | Model, 99% occupied bandwidth of the pseudo-random sequence (MHz) (model.obw_mhz) |  | 28.58 / 28.97 | 27.08 / 27.59 |  | 24.98 / 24.98 |  |  |
 
-The package costs 3.3 to 4.1 points of drain efficiency and 0.2 to 0.4 dB of output power at every corner; with the coils of attempt P3, scaling every ESD pair down to 1% of its size gave back about 5 points at fast_hot (runs/package.md), so the pairs' capacitance and loss take most of it. The package raises H3 by 2 to 5 dB and H4 to H10 at fast_hot by 3.9 dB, all still 9.8 dB or more under their rows, and the on/off ratio is 0.6 to 5.7 dB higher than without it. Global efficiency at the fast corners fell by 2.1 and 2.6 points, from the lower drain efficiency and from 5.6 uW more of VDD1 power. Most of that power is the receiver's replica, now two units with their own header and footer (blocks.p_rx_uw 23.4 against 17.9 uW at fast_hot); the same change raised the replica loop's gain at slow_cold from 6.4 to 12.1 dB and took its phase margin from 151 to 120 degrees. With the carrier 3 dB low, output power at slow_cold_high_cap keeps only 0.33 dB from -22 dBm, against 0.90 dB before, and the gate duty there falls to 30.65%.
+The package costs 3.3 to 4.1 points of drain efficiency and 0.2 to 0.4 dB of output power at every corner; with the coils of attempt P3, scaling every ESD pair down to 1% of its size gave back about 5 points at fast_hot (runs/package.md), so the pairs' capacitance and loss take most of it. The package raises H3 by 2.0 to 5.3 dB and H4 to H10 at fast_hot by 3.9 dB, all still 9.8 dB or more under their rows, and the on/off ratio is 0.6 to 5.7 dB higher than without it. Global efficiency at the fast corners fell by 2.1 and 2.6 points, from the lower drain efficiency and from 5.6 uW more of VDD1 power. Most of that power is the receiver's replica, now two units with their own header and footer (blocks.p_rx_uw 23.4 against 17.9 uW at fast_hot); the same change raised the replica loop's gain at slow_cold from 6.4 to 12.1 dB and took its phase margin from 151 to 120 degrees. With the carrier 3 dB low, output power at slow_cold_high_cap keeps only 0.33 dB from -22 dBm, against 0.90 dB before, and the gate duty there falls to 30.65%.
 
 Over ten fixed-seed mismatch samples (`signoff sim signoff/stadua.toml cw --corner CORNER --samples 10 -j 2 --out build/signoff/p_cwmm_CORNER`, in the package first, runs/figures/package/cwmm_CORNER.txt, and without it second, runs/figures/extracted):
 
@@ -110,7 +110,7 @@ Over ten fixed-seed mismatch samples (`signoff sim signoff/stadua.toml cw --corn
 | slow_cold | 38.73 to 42.25 / 40.30 to 44.18 | -20.75 to -20.58 / -20.33 to -20.18 | 43.23 to 43.91 / 46.38 to 47.14 | 18.97 to 19.39 / 20.62 to 21.04 |
 | slow_cold_high_cap | 38.25 to 41.96 / 40.22 to 44.34 | -21.08 to -20.86 / -20.80 to -20.61 | 43.58 to 43.75 / 46.19 to 46.70 | 18.19 to 18.63 / 19.36 to 19.73 |
 
-In the package the duty's spread over the samples is 1.2 points (sigma) at the slow corners, as before, but it is centred lower: the closest approach to its row is 2.75 points under 45% (slow_cold) against 0.66 points before. Mismatch moves output power by at most 0.22 dB.
+In the package the duty's spread over the samples is 1.2 points (sigma) at the slow corners, against 1.4 before, and it is centred lower: the closest approach to its row is 2.75 points under 45% (slow_cold) against 0.66 points before. Over the samples output power spans at most 0.22 dB (slow_cold_high_cap).
 
 Design aims that are not rows, at every corner and over the samples, on the extracted core in its package (the tables above):
 
@@ -127,7 +127,7 @@ The aims do not name the weak carrier. With the carrier 3 dB low, output power k
 
 The crossings outside the locked corners are in doc/design_review.rst and runs/crossings.
 
-The model rows come from the model bench (`signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/p_model_CORNER`, printed lines in runs/figures/package/model_CORNER.txt, and in runs/figures/model without the package), at the three corners of model_supply_current. It fits the Verilog-A model to seven cw runs of the extracted stage in its package at the corner, runs the 1-0-1 pattern on the transistors and on the model, and then 64 pseudo-random bits on the model alone. The model's mean supply current lies within 0.4% of the transistors' at each corner, and it runs the pattern 276 to 351 times faster. The bench runs its eight transistor decks two at a time. The [datasheet](doc/datasheet.md) gathers every row's figures with their runs, the model's spectrum and envelope, and the pins, package, passives and layout size.
+The model rows come from the model bench (`signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/p_model_CORNER`, printed lines in runs/figures/package/model_CORNER.txt, and in runs/figures/model without the package), at the three corners of model_supply_current. It fits the Verilog-A model to seven cw runs of the extracted stage in its package at the corner, runs the 1-0-1 pattern on the transistors and on the model, and then 64 pseudo-random bits on the model alone. The model's mean supply current lies within 0.4% of the transistors' at each corner, and it runs the pattern 276 to 351 times faster. The bench runs its eight transistor decks one after another in CI; these figures came from a tree that ran them two at a time, and as each deck runs alone in its own ngspice process the order does not enter the figures. The [datasheet](doc/datasheet.md) gathers every row's figures with their runs, the model's spectrum and envelope, and the pins, package, passives and layout size.
 
 ## Output power against VDD2
 
@@ -198,14 +198,14 @@ Two commands do all of the set-up on a machine with the tools below: `make sim` 
 | `make sim` | runs every bench of the whole stage at the typical corner, the model bench included |
 | `make layout` | draws the core into build/layout/stadua_core.gds and writes its LEF, build/layout/stadua_core.lef |
 | `make model` | compiles model/stadua_tx.va with OpenVAF into build/model/stadua_tx.osdi |
-| `make test` | draws the core, compiles the model, runs the measurement tests, `signoff run -j 5` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
+| `make test` | draws the core, compiles the model, runs the measurement tests, `signoff run` on every configuration in signoff/ (all of them, even after one fails), and prints signoff/pending |
 | `make picture` | redraws doc/stadua_core_layout.png from the layout |
 | `make steps` | runs the cw bench at typical at five VDD2 levels, two at a time, then the model bench at typical and the fitted model at the same levels, into runs/vdd2-steps (not part of CI) |
 | `make margin` | finds at each of the five corners how far the carrier can fall below -10 dBm before output power leaves its window, two corners at a time, into runs/carrier-margin (not part of CI) |
 | `make crossings` | runs cw, startup and network at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, one after another, into runs/crossings (not part of CI) |
 | `make plots` | installs gnuplot-nox when gnuplot is missing and redraws doc/vdd2_steps.png; `MODEL_RUN=FOLDER` adds the model bench's envelope and spectrum |
 
-CI (.ci/run) installs what it needs from Debian and then runs `make test`. The model bench runs two ngspice processes at a time, while signoff counts it as one core; `make test` therefore gives `signoff run` 5 cores, so that the model's three corners side by side (six processes) and two other benches make at most 8 ngspice processes.
+CI (.ci/run) installs what it needs from Debian and then runs `make test`. signoff counts the model bench as one core, so the bench runs its ngspice decks one after another and the machine never holds more ngspice processes than cores.
 
 ### Tools
 

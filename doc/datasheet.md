@@ -188,7 +188,7 @@ In the package the gate duty under mismatch keeps 2.75 points from its row, agai
 
 ### Model
 
-The Verilog-A model (model/stadua_tx.va, compiled by `make model`) stands for the whole stage with the pins of stadua_tx. An internal RC node follows data and en and sets the envelope of a 315 MHz carrier into the load. The on-state carrier amplitude and both supply currents, on and off, are first-order functions of VDD1, VDD2 and the carrier's input power about the corner's point. The model bench (benches/model.tcl) fits them at each corner from seven cw runs of the extracted stage in its package (model/fit.tcl, a star of VDD1 at 0.96 and 1.04 of its value, VDD2 at 0.9 and 1.1 and the carrier at -12 and -8 dBm about the centre), and takes the envelope's time constant from the ring-down after data falls. The bench runs these decks and the tx deck on the transistors two at a time. It then runs the tx deck on the model and compares the total supply current over the 1-0-1 pattern. Last, it sends 64 bits of PRBS7 at 1 Mb/s through the model alone and takes the spectrum at the load from one period of the sequence (64 us, 2^20 points, 15.625 kHz bins).
+The Verilog-A model (model/stadua_tx.va, compiled by `make model`) stands for the whole stage with the pins of stadua_tx. An internal RC node follows data and en and sets the envelope of a 315 MHz carrier into the load. The on-state carrier amplitude and both supply currents, on and off, are first-order functions of VDD1, VDD2 and the carrier's input power about the corner's point. The model bench (benches/model.tcl) fits them at each corner from seven cw runs of the extracted stage in its package (model/fit.tcl, a star of VDD1 at 0.96 and 1.04 of its value, VDD2 at 0.9 and 1.1 and the carrier at -12 and -8 dBm about the centre), and takes the envelope's time constant from the ring-down after data falls. The bench runs these decks and the tx deck on the transistors one after another (the figures below came from a tree that ran them two at a time; each deck runs alone in its own ngspice process). It then runs the tx deck on the model and compares the total supply current over the 1-0-1 pattern. Last, it sends 64 bits of PRBS7 at 1 Mb/s through the model alone and takes the spectrum at the load from one period of the sequence (64 us, 2^20 points, 15.625 kHz bins).
 
 The figures below come from `signoff sim signoff/stadua.toml model --corner CORNER --samples 0 --out build/signoff/p_model_CORNER` on the stage in its package, kept in runs/figures/package/model_CORNER.txt; the second figure of each cell is the same bench on the stage without the package (runs/figures/model). The model runs at the three corners of its locked row.
 
