@@ -202,7 +202,7 @@ figures of the stage without the package (runs/figures/extracted, commit 4287ae8
        40 dB.
      - serious
      - XCPAD's bottom plate is a pin of its own (vss_carrier) with its own pad and bond,
-       returned at board ground beside L_in's. Its plate is Metal5 and taps no substrate, so it
+       returned at board ground. Its plate is Metal5 and taps no substrate, so it
        extracts as a net of its own. The receiver stays on the core's vss, because a second
        ground that taps the substrate would extract as one net with the switch's
        (runs/package-grounds.md).
@@ -258,7 +258,7 @@ figures of the stage without the package (runs/figures/extracted, commit 4287ae8
      - serious
      - The case is a corner of crossings/stadua_crossings.toml (fast_hot_high_res), where every
        locked row and every row of our own applies.
-     - make crossings, below: 17.22% global efficiency.
+     - make crossings, below: 14.58% global efficiency in the package.
    * - S2
      - Rows that the specification requires on the extracted netlist would run on the schematic,
        which without its wire loads reads better than the layout.
@@ -275,7 +275,10 @@ model. It estimated about 30 pJ a bit against the 45 pJ stretch row. The model b
 the row does not apply. It estimated about 12 minutes of CI on 8
 cores. The model bench has since added its fit, the 1-0-1 pattern on the transistors and its
 planted fault at three corners each. ``.ci/run`` on a clean clone of commit 9603458 took
-1065 s on 8 cores, with the model bench's eight transistor runs three at a time.
+1065 s on 8 cores, with the model bench's eight transistor runs three at a time. With the
+package, and its runs one after another so that no more ngspice processes than cores run,
+``.ci/run`` on a clean clone of commit b26fe20 took 2804 s, over the 30 minutes that CI should
+take (doc/failures/model-bench-ci-time.rst).
 
 Crossings
 ---------

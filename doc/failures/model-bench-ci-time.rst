@@ -42,3 +42,8 @@ with the build, the tests and the drawn core's configuration, would still take a
 minutes. Under 30 minutes would need a model bench with fewer or shorter transistor runs (for
 example the fit's points in fewer decks), which would also change what the fit checks; that
 has not been done.
+
+The clean-clone CI of commit b26fe20, with the runs one after another and signoff on 8 cores,
+took 2804 s (spec 1706 s, faults 963 s) and ended SIGNOFF PASS on both configurations; at most
+8 ngspice processes ran at once, counted every 5 s. It stays over the 30 minutes that CI
+should take.

@@ -205,7 +205,7 @@ Two commands do all of the set-up on a machine with the tools below: `make sim` 
 | `make crossings` | runs cw, startup and network at the crossings of the supply, temperature and capacitor ranges that the locked corners do not pair, one after another, into runs/crossings (not part of CI) |
 | `make plots` | installs gnuplot-nox when gnuplot is missing and redraws doc/vdd2_steps.png; `MODEL_RUN=FOLDER` adds the model bench's envelope and spectrum |
 
-CI (.ci/run) installs what it needs from Debian and then runs `make test`. signoff counts the model bench as one core, so the bench runs its ngspice decks one after another and the machine never holds more ngspice processes than cores.
+CI (.ci/run) installs what it needs from Debian and then runs `make test`. signoff counts the model bench as one core, so the bench runs its ngspice decks one after another and the machine never holds more ngspice processes than cores. `.ci/run` on a clean clone of commit b26fe20, with an empty HOME on an idle 8-core machine, ended SIGNOFF PASS on both configurations and took 2804 s (spec 1706 s, faults 963 s), over the 30 minutes that CI should take; at most 8 ngspice processes ran at once, counted every 5 s. doc/failures/model-bench-ci-time.rst gives the cause: the model bench's transistor runs, at three corners and again under its planted fault, are about half of CI's simulation.
 
 ### Tools
 
