@@ -1,6 +1,7 @@
 # Carrier margin: how far the carrier can fall below -10 dBm before output power leaves its window
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas report.tcl]
+source [file join $root meas spice.tcl]
 
 namespace eval margin {
     variable window {-22 -18}
@@ -199,13 +200,7 @@ if {[report::is_main]} {
                 puts [margin::record $corner [margin::search [list margin::evaluate $corner]]]
             }
             summary {
-                set texts {}
-                foreach path $arguments {
-                    set channel [open $path r]
-                    lappend texts [read $channel]
-                    close $channel
-                }
-                set margins [margin::read_records $texts]
+                set margins [margin::read_records [lmap path $arguments {spice::read_text $path}]]
                 puts "| Corner | Carrier margin (dB) |"
                 puts "|---|---|"
                 foreach pair $margins {

@@ -174,7 +174,7 @@ Every port is labelled in the top cell, and so are three inner nets that benches
 | drain, trap, out | TopMetal1 |
 | h2, h3 | Metal5, between the bottom plates of the two halves of XC2 and of XCH3 |
 
-The LEF abstract gives the core's size, each pin on its own net's metal (the shapes above, with vss_carrier as a GROUND pin and the coil pins as ANALOG), and every other piece of metal on Metal1 to TopMetal1 as obstructions. signoff/stadua_core.toml lists it, and signoff's lef check judges it against the layout (3 of 3 items passed in `signoff run signoff/stadua_core.toml`).
+The LEF abstract gives the core's size, each pin on its own net's metal (the shapes above, with vss_carrier as a GROUND pin and the coil pins as ANALOG), and every other piece of metal on Metal1 to TopMetal1 as obstructions. signoff/stadua_core.toml lists it, and signoff's lef check judges it against the layout (3 of 3 items passed in the clean-clone CI of commit b26fe20).
 
 signoff/stadua_core.toml judges the drawn core on its own: DRC, LVS, capacitance extraction, the LEF, the switch gate duty from benches/core.sp on the extracted netlist, and a planted fault. The fault removes the Via3 that joins the transmission gate's PMOS to the rx_out track, and LVS must catch it.
 
@@ -187,7 +187,7 @@ These are from `signoff sim signoff/stadua_core.toml core --corner CORNER --samp
 
 signoff/stadua.toml lists stadua_core with its layout and parasitics = "c", so every deck that includes the core runs on the extracted netlist, the 1-0-1 pattern included. The leaf cells are listed beside it, because rx_loop and blocks rewrite the leaf cells' netlists. Those two benches run on the leaf schematics, since the extracted core holds no leaf subcircuits, and each prints a line that says so. The startup and nocarrier benches save the receiver's input under both its schematic name (xtx.xcore.xrx.inp) and its extracted one (xtx.xcore.xrx_inp), and their measurements take the one that the run holds.
 
-Three planted faults are run by `signoff run`: the layout fault above, in signoff/stadua_core.toml, and two circuit faults in signoff/stadua.toml. One is tests/faults/weak_driver_pulldown.patch, a driver whose output NMOS is drawn at a tenth of its width in the schematic and the layout table. The switch gate then falls slowly and the switch stays on for most of the period, so the drain_efficiency row of the cw bench must fail; when the patch was first tried at typical (commit efaecd1), the faulty copy gave 22.6% drain efficiency at a gate duty of 68%. The other, tests/faults/oversized_dc_block.patch, draws the drain's DC block C_dc with the plate of a C_2 half (1.55 pF for 0.62 pF), which pulls the drain's load down to about 400 ohm (network bench at typical, before the package) and raises the output power. The model, fitted to that stage, must then fail model_output_power. At slow_cold, where the margin was least, the faulty copy gave -17.11 dBm on the model before the package (runs/second-fault.md); `signoff run` applies both patches to copies of this tree.
+Three planted faults are run by `signoff run`: the layout fault above, in signoff/stadua_core.toml, and two circuit faults in signoff/stadua.toml. One is tests/faults/weak_driver_pulldown.patch, a driver whose output NMOS is drawn at a tenth of its width in the schematic and the layout table. The switch gate then falls slowly and the switch stays on for most of the period, so the drain_efficiency row of the cw bench must fail; when the patch was first tried at typical (commit efaecd1), the faulty copy gave 22.6% drain efficiency at a gate duty of 68%. The other, tests/faults/oversized_dc_block.patch, draws the drain's DC block C_dc with the plate of a C_2 half (1.55 pF for 0.62 pF), which pulls the drain's load down to about 400 ohm (network bench at typical, before the package, runs/second-fault.md) and raises the output power. The model, fitted to that stage, must then fail model_output_power. At slow_cold, where the margin was least, the faulty copy gave -17.11 dBm on the model before the package (runs/second-fault.md); `signoff run` applies both patches to copies of this tree.
 
 ## Set-up
 
