@@ -169,9 +169,8 @@ run on the uncoupled package and have not been run again.
      - moderate
      - The measurement counts a one below -26 dBm as a wrong bit and reads the ratio as 0 dB.
      - tests/meas.test tx-3 (a one at -27 dBm) and tx-6 (a silent one bit, first or last), both
-       passing. Row on_off_ratio (tx.on_off_db): 71.68 dB at least (slow_cold_high_cap), against over
-       150 dB on the schematic of commit 4287ae8; the carrier couples through the core's wiring
-       to out in the off bit.
+       passing. Row on_off_ratio (tx.on_off_db): 71.68 dB at least (slow_cold_high_cap), on the
+       extracted core in its package with the bonds coupled.
    * - R16
      - Comments stating reasons that did not hold (the receiver's current spread, the drain's
        tuning).

@@ -140,7 +140,7 @@ The pattern rows come from the tx bench (tx_CORNER.txt), which sends 1-0-1 at 1 
 | no_carrier_vdd2 (nocarrier.idd2_ua) | at most 1 uA | extracted, coupled bonds | 0.0003541 | 3.439e-07 | 3.44e-07 | 0.02486 | 0.02373 | 0.98 (fast_hot) |
 | | | extracted, uncoupled (f450559) | 0.0003541 | 3.405e-07 | 3.41e-07 | 0.02486 | 0.02373 | 0.98 (fast_hot) |
 
-The specification states the on/off ratio on the schematic, where it was over 150 dB (runs/figures/schematic). On the extracted core the carrier couples through the core's wiring to out during the off bit, and the ratio is 71.7 to 74.6 dB in the package with the bonds coupled, 31.7 dB clear of the row (57.7 to 69.9 dB with uncoupled bonds).
+The specification states the on/off ratio on the schematic. Before the package, on the circuits of commit 4287ae8, the schematic gave over 150 dB (runs/figures/schematic); no tx run of the schematic in the package as built is kept. In the package the extracted core gives 71.7 to 74.6 dB with the bonds coupled, 31.7 dB clear of the row (57.7 to 69.9 dB with uncoupled bonds).
 
 ### Receiver and switch gate
 
